@@ -1,0 +1,33 @@
+# ---------------------------------------------------------------------------
+# Makefile  netlists, typical run and tests of the elbamp channel
+# ---------------------------------------------------------------------------
+
+CELLS    = elbamp_bias elbamp_ota elbamp_cmfb elbamp_core elbamp_buffer elbamp_network
+CONFIGS  = $(wildcard signoff/*.toml)
+XSCHEM   = xschem -n -s -q -x --rcfile xschem/xschemrc -o build \
+           --tcl 'set top_is_subckt 1; set undo_type memory'
+NETLISTS = $(CELLS:%=build/%.spice)
+
+.PHONY: netlists sim test clean
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on some failures, so an empty netlist is caught here
+build/%.spice: xschem/%.sch xschem/*.sym
+	@mkdir -p build
+	$(XSCHEM) $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+build/elbamp_core.spice: xschem/elbamp_ota.sch xschem/elbamp_cmfb.sch
+
+# channel at typical
+sim: netlists
+	signoff sim signoff/elbamp.toml tran --corner tt
+
+# the test command of the README
+test: netlists
+	python3 -m pytest -q tests
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

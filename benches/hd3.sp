@@ -1,0 +1,39 @@
+elbamp third harmonic at 200 kHz
+* ---------------------------------------------------------------------------
+* hd3.sp  HD3, 2 Vpp differential output on 50 pF, 50 mV offset
+* ---------------------------------------------------------------------------
+.include ../spice/elbamp.spice
+.include mixer.inc
+
+.param voff  = 66.8m
+.param vpeak = 68.5m
+.param fsig  = 200k
+
+* supply and bias
+Vdd   vdd   0     {vdd}
+Ibias vdd   ibias 10u
+
+* mixer, 50 mV at the pins and 2.05 Vpp at the output
+Vcm   vcm   0     {vdd/2}
+Vsp   srcp  vcm   sin({voff/2}  {vpeak}  {fsig})
+Vsn   srcn  vcm   sin({-voff/2} {-vpeak} {fsig})
+Xmp   srcp  inp   0 mixer
+Xmn   srcn  inn   0 mixer
+
+* channel and loads
+Xdut  vdd 0 inp inn outp outn ibias elbamp
+Cp    outp  0     50p
+Cn    outn  0     50p
+
+* Tight tolerances and a step of 1/1000 of the period keep the numerical
+* floor well under the third harmonic. Ten periods after four of settling.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+.control
+save v(outp) v(outn) v(inp) v(inn)
+tran 5n 70u 20u 5n
+let vout = v(outp) - v(outn)
+let vin  = v(inp) - v(inn)
+linearize vout vin
+write hd3.raw vout vin
+.endc
+.end

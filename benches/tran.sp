@@ -1,0 +1,36 @@
+elbamp transient gain at 100 kHz
+* ---------------------------------------------------------------------------
+* tran.sp  transient gain, 1 Vpp output on 50 pF
+* ---------------------------------------------------------------------------
+.include ../spice/elbamp.spice
+.include mixer.inc
+
+.param voff  = 66.8m
+.param vpeak = 33.4m
+.param fsig  = 100k
+
+* supply and bias
+Vdd   vdd   0     {vdd}
+Ibias vdd   ibias 10u
+
+* mixer, 50 mV at the pins and 0.1 Vpp differential
+Vcm   vcm   0     {vdd/2}
+Vsp   srcp  vcm   sin({voff/2}  {vpeak}  {fsig})
+Vsn   srcn  vcm   sin({-voff/2} {-vpeak} {fsig})
+Xmp   srcp  inp   0 mixer
+Xmn   srcn  inn   0 mixer
+
+* channel and loads
+Xdut  vdd 0 inp inn outp outn ibias elbamp
+Cp    outp  0     50p
+Cn    outn  0     50p
+
+.options method=gear reltol=1e-4
+.control
+tran 10n 70u 20u 10n
+let vout = v(outp) - v(outn)
+let vin  = v(inp) - v(inn)
+linearize vout vin
+write tran.raw vout vin
+.endc
+.end
