@@ -45,13 +45,13 @@ foreach offset 0 0.1 -0.1
     alter iproben ac = 0
 
     alter vprobe$side ac = 1
-    ac dec 40 10k 2G
+    ac dec 20 1 2G
     let voltage_ratio = -v(drive$side) / v(out$side)
     set voltage_run = $curplot
 
     alter vprobe$side ac = 0
     alter iprobe$side ac = 1
-    ac dec 40 10k 2G
+    ac dec 20 1 2G
     let into_load = -i(vprobe$side)
     let voltage_ratio = {$voltage_run}.voltage_ratio
     let loopgain = (voltage_ratio * (1 - into_load) - into_load) / (voltage_ratio * into_load + 1 + into_load)

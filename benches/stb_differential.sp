@@ -39,7 +39,7 @@ foreach offset 0 0.1 -0.1
   alter vproben ac = -0.5
   alter iprobep ac = 0
   alter iproben ac = 0
-  ac dec 40 10k 1G
+  ac dec 20 1 1G
   let voltage_ratio = -(v(drivep) - v(driven)) / (v(oap) - v(oan))
   set voltage_run = $curplot
 
@@ -47,7 +47,7 @@ foreach offset 0 0.1 -0.1
   alter vproben ac = 0
   alter iprobep ac = 0.5
   alter iproben ac = -0.5
-  ac dec 40 10k 1G
+  ac dec 20 1 1G
   let into_load = -(i(vprobep) - i(vproben))
   let voltage_ratio = {$voltage_run}.voltage_ratio
   let loopgain = (voltage_ratio * (1 - into_load) - into_load) / (voltage_ratio * into_load + 1 + into_load)

@@ -1,0 +1,245 @@
+# ---------------------------------------------------------------------------
+# post.py  bench figures from a run folder
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from elbamp import measure
+from elbamp.measure import MeasureError
+from elbamp.rawfile import find_files, read_vectors
+
+OFFSET_MIN_MV     = 49.5
+OFFSET_MAX_MV     = 50.5
+SWING_MIN_VPP     = 2.0
+COMMON_MODE_LIMIT = 0.1    # V from vdd/2
+AMPLITUDE_LIMIT   = 0.2    # share of the expected output
+HARMONICS         = (1, 2, 3, 5)
+
+
+# ---------------------------------------------------------------------------
+# Shared checks
+# ---------------------------------------------------------------------------
+
+def check_offset(offset_mv):
+    if not OFFSET_MIN_MV <= offset_mv <= OFFSET_MAX_MV:
+        raise MeasureError(
+            f"pin offset {offset_mv:.3f} mV lies outside "
+            f"{OFFSET_MIN_MV} mV to {OFFSET_MAX_MV} mV")
+
+
+def read_transient(path, names):
+    data = read_vectors(path, ("time",) + names)
+    try:
+        step = measure.uniform_step(data["time"])
+    except MeasureError as error:
+        raise MeasureError(f"{path.name}: {error}") from None
+    return data, step
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def bench_tran(args, folder, note):
+    data, _ = read_transient(folder / "tran.raw", ("vout", "vin"))
+    gain_db, phase = measure.tone_gain(
+        data["time"], data["vout"], data["vin"], args.frequency)
+
+    if abs(phase) >= 90.0:
+        raise MeasureError(
+            f"output is inverted, {phase:.1f} deg from the input "
+            f"at {args.frequency:g} Hz")
+
+    offset_mv = 1e3 * float(np.mean(data["vin"]))
+    check_offset(offset_mv)
+    return {"gain_db": gain_db, "pin_offset_mv": offset_mv}
+
+
+def bench_ac(args, folder, note):
+    sweep = read_vectors(folder / "ac.raw", ("frequency", "vout", "vin"),
+                         complex_values=("vout", "vin"))
+    point = read_vectors(folder / "ac_op.raw", ("vin",))
+
+    magnitude = np.abs(sweep["vout"]) / np.abs(sweep["vin"])
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0.0):
+        raise MeasureError("ac.raw has a point where vout or vin is zero")
+    gain_db, corner = measure.bandwidth(
+        sweep["frequency"], 20.0 * np.log10(magnitude), args.reference)
+
+    if point["vin"].size != 1:
+        raise MeasureError(
+            f"ac_op.raw holds {point['vin'].size} points, not one operating point")
+    offset_mv = 1e3 * float(point["vin"][0])
+    check_offset(offset_mv)
+    return {"gain_db": gain_db, "bw_mhz": corner / 1e6, "pin_offset_mv": offset_mv}
+
+
+def bench_hd3(args, folder, note):
+    data, step = read_transient(folder / "hd3.raw", ("vout", "vin"))
+    samples, periods = measure.coherent_samples(
+        step, data["time"].size, args.frequency)
+
+    amplitude = measure.harmonics(data["vout"][:samples], periods, HARMONICS)
+    fundamental = abs(amplitude[1])
+    figures = {
+        "hd3_dbc":       measure.decibels(abs(amplitude[3]) / fundamental),
+        "hd2_dbc":       measure.decibels(abs(amplitude[2]) / fundamental),
+        "hd5_dbc":       measure.decibels(abs(amplitude[5]) / fundamental),
+        "out_vpp":       2.0 * fundamental,
+        "pin_offset_mv": 1e3 * float(np.mean(data["vin"][:samples])),
+    }
+
+    if figures["out_vpp"] < SWING_MIN_VPP:
+        raise MeasureError(
+            f"output swing {figures['out_vpp']:.4f} Vpp is below {SWING_MIN_VPP} Vpp")
+    check_offset(figures["pin_offset_mv"])
+    return figures
+
+
+def bench_stb(args, folder, note):
+    margins = {}
+    crossings = {}
+    for path in find_files(folder, "stb_*.raw"):
+        data = read_vectors(path, ("frequency", "loopgain"),
+                            complex_values=("loopgain",))
+        try:
+            crossing, margin = measure.unity_crossing(
+                data["frequency"], data["loopgain"])
+        except MeasureError as error:
+            raise MeasureError(f"{path.name}: {error}") from None
+
+        margins[path.stem] = margin
+        crossings[path.stem] = crossing
+        note(f"{path.stem}: {margin:.2f} deg at {crossing / 1e6:.4g} MHz")
+
+    label, margin = measure.worst(margins)
+    return {"pm_deg": margin, "ugf_mhz": crossings[label] / 1e6}
+
+
+def bench_startup(args, folder, note):
+    settle_times = {}
+    for path in find_files(folder, "startup_*.raw"):
+        data, _ = read_transient(path, ("vout", "vocm", "vdd"))
+        time = data["time"]
+        vout, vocm, vdd = (measure.tail_mean(time, data[name])
+                           for name in ("vout", "vocm", "vdd"))
+
+        if abs(vocm - vdd / 2.0) > COMMON_MODE_LIMIT:
+            raise MeasureError(
+                f"{path.name}: start failed, final vocm {vocm:.3f} V is more than "
+                f"{COMMON_MODE_LIMIT} V from vdd/2 ({vdd / 2.0:.3f} V)")
+        if abs(abs(vout) - args.expect) > AMPLITUDE_LIMIT * args.expect:
+            raise MeasureError(
+                f"{path.name}: start failed, final vout {vout:.3f} V is not "
+                f"within {AMPLITUDE_LIMIT:.0%} of {args.expect:g} V")
+
+        try:
+            settle = measure.settling(time, (data["vout"], data["vocm"]), args.band)
+        except MeasureError as error:
+            raise MeasureError(f"{path.name}: {error}") from None
+
+        settle_times[path.stem] = settle * 1e6
+        note(f"{path.stem}: settled at {settle * 1e6:.3f} us, "
+             f"vout {vout:.4f} V, vocm {vocm:.4f} V")
+
+    label, settle_us = measure.worst(settle_times, highest=True)
+    return {"settle_us": settle_us}
+
+
+BENCHES = {
+    "tran":    bench_tran,
+    "ac":      bench_ac,
+    "hd3":     bench_hd3,
+    "stb":     bench_stb,
+    "startup": bench_startup,
+}
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        sys.stderr.write(f"{self.prog}: {message}\n")
+        sys.exit(2)
+
+
+def positive(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is not a number") from None
+    if not math.isfinite(value) or value <= 0.0:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
+    return value
+
+
+def build_parser():
+    common = Parser(add_help=False)
+    common.add_argument("--dir", type=Path,
+                        help="run folder (default $SIGNOFF_DIR)")
+
+    parser = Parser(prog="elbamp.post",
+                    description="Print bench figures from the raw files of one run.")
+    benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
+
+    tran = benches.add_parser("tran", parents=[common], help="transient gain")
+    tran.add_argument("--frequency", type=positive, required=True, help="tone (Hz)")
+
+    ac = benches.add_parser("ac", parents=[common], help="gain and bandwidth")
+    ac.add_argument("--reference", type=positive, required=True,
+                    help="gain reference frequency (Hz)")
+
+    hd3 = benches.add_parser("hd3", parents=[common], help="harmonic distortion")
+    hd3.add_argument("--frequency", type=positive, required=True, help="tone (Hz)")
+
+    benches.add_parser("stb", parents=[common], help="worst phase margin")
+
+    startup = benches.add_parser("startup", parents=[common], help="worst settling")
+    startup.add_argument("--band", type=positive, required=True,
+                         help="settling band (V)")
+    startup.add_argument("--expect", type=positive, required=True,
+                         help="expected final |vout| (V)")
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
+
+    def fail(message):
+        text = " ".join(str(message).split())
+        sys.stderr.write(f"elbamp.post {args.bench}: {text}\n")
+        return 1
+
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return fail("no run folder, set SIGNOFF_DIR or give --dir")
+    folder = Path(folder)
+    if not folder.is_dir():
+        return fail(f"run folder {folder} does not exist")
+
+    # figures are printed only once every check has passed
+    try:
+        figures = BENCHES[args.bench](args, folder, print)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not a finite number")
+    except MeasureError as error:
+        return fail(error)
+    except Exception as error:
+        return fail(f"internal error, {type(error).__name__}: {error}")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
