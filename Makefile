@@ -8,7 +8,10 @@ XSCHEM   = xschem -n -s -q -x --rcfile xschem/xschemrc -o build \
            --tcl 'set top_is_subckt 1; set undo_type memory'
 NETLISTS = $(CELLS:%=build/%.spice)
 
-.PHONY: netlists sim test clean
+.PHONY: netlists sim test dr1 dr4 clean
+
+# a failed xschem run leaves a partial netlist behind
+.DELETE_ON_ERROR:
 
 netlists: $(NETLISTS)
 
@@ -28,6 +31,14 @@ sim: netlists
 test: netlists
 	python3 -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
+
+# review runs outside CI, recorded in doc/design_review.md
+dr1: netlists
+	signoff sim signoff/elbamp.toml buffer_gm --corner tt --out build/dr1
+
+dr4: netlists
+	signoff sim signoff/elbamp.toml startup --corner slow_cold \
+	    --at ramp=100n --at cm_shift=0.3 --out build/dr4
 
 clean:
 	rm -rf build
