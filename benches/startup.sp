@@ -60,9 +60,10 @@ foreach start ramp preset late
   let vout = v(outp_$start) - v(outn_$start)
   let vocm = (v(outp_$start) + v(outn_$start)) / 2
   let vdd  = v(vdd_$start)
-  linearize vout vocm vdd
+  let vin  = v(inp_$start) - v(inn_$start)
+  linearize vout vocm vdd vin
   set name = startup_{$start}.raw
-  write $name vout vocm vdd
+  write $name vout vocm vdd vin
 end
 .endc
 .end

@@ -124,11 +124,12 @@ def bench_stb(args, folder, note):
 
 def bench_startup(args, folder, note):
     settle_times = {}
+    offsets = {}
     for path in find_files(folder, "startup_*.raw"):
-        data, _ = read_transient(path, ("vout", "vocm", "vdd"))
+        data, _ = read_transient(path, ("vout", "vocm", "vdd", "vin"))
         time = data["time"]
-        vout, vocm, vdd = (measure.tail_mean(time, data[name])
-                           for name in ("vout", "vocm", "vdd"))
+        vout, vocm, vdd, vin = (measure.tail_mean(time, data[name])
+                                for name in ("vout", "vocm", "vdd", "vin"))
 
         if abs(vocm - vdd / 2.0) > COMMON_MODE_LIMIT:
             raise MeasureError(
@@ -140,16 +141,18 @@ def bench_startup(args, folder, note):
                 f"within {AMPLITUDE_LIMIT:.0%} of {args.expect:g} V")
 
         try:
+            check_offset(vin * 1e3)
             settle = measure.settling(time, (data["vout"], data["vocm"]), args.band)
         except MeasureError as error:
             raise MeasureError(f"{path.name}: {error}") from None
 
         settle_times[path.stem] = settle * 1e6
+        offsets[path.stem] = vin * 1e3
         note(f"{path.stem}: settled at {settle * 1e6:.3f} us, "
-             f"vout {vout:.4f} V, vocm {vocm:.4f} V")
+             f"vout {vout:.4f} V, vocm {vocm:.4f} V, pins {vin * 1e3:.3f} mV")
 
     label, settle_us = measure.worst(settle_times, highest=True)
-    return {"settle_us": settle_us}
+    return {"settle_us": settle_us, "pin_offset_mv": offsets[label]}
 
 
 BENCHES = {

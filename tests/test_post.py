@@ -102,9 +102,10 @@ write {name}.raw loopgain
 """
 
 
-def startup_deck(name, tau=2e-6, level=0.5, latched=False):
+def startup_deck(name, tau=2e-6, level=0.5, latched=False, pins=50e-3):
     common_mode = "v(supply)" if latched else "v(mid)"
     return f"""startup bench stand-in
+vpins pins 0 {pins}
 vsupply supply 0 pwl(0 0 10u 3.3)
 rtop supply mid 10k
 rbottom mid 0 10k
@@ -117,7 +118,8 @@ linearize
 let vout = v(out)
 let vocm = {common_mode}
 let vdd = v(supply)
-write {name}.raw vout vocm vdd
+let vin = v(pins)
+write {name}.raw vout vocm vdd vin
 .endc
 .end
 """
@@ -280,6 +282,14 @@ def test_startup_known_settling(simulate, post):
     assert result.returncode == 0, result.stderr
     assert result.figures["settle_us"] == pytest.approx(20.0 + 3.0 * math.log(100), abs=0.02)
     assert "startup_fast: settled at 29.2" in result.stdout
+    assert result.figures["pin_offset_mv"] == pytest.approx(50.0)
+
+
+def test_startup_pin_offset_outside_window_fails(simulate, post):
+    simulate(startup_deck("startup_good"), name="a.sp")
+    simulate(startup_deck("startup_low", pins=49.0e-3), name="b.sp")
+    assert_failed(post("startup", "--band", "5e-3", "--expect", "0.5"),
+                  "startup_low.raw", "pin offset")
 
 
 @pytest.mark.parametrize("latched, level, word", [
