@@ -34,7 +34,8 @@ test: netlists
 
 # review runs outside CI, recorded in doc/design_review.md
 dr1: netlists
-	signoff sim signoff/elbamp.toml buffer_gm --corner tt --out build/dr1
+	signoff sim signoff/elbamp.toml buffer_gm --out build/dr1 \
+	    --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
 
 dr4: netlists
 	signoff sim signoff/elbamp.toml startup --corner slow_cold \
