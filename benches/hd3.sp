@@ -27,7 +27,9 @@ Cn    outn  0     50p
 
 * Tight tolerances and a step of 1/1000 of the period keep the numerical
 * floor well under the third harmonic. Ten periods after four of settling.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+* At these tolerances the operating point at fast_cold needs the 1 TOhm
+* shunt, because the buffer's idle switch mirrors leave nodes nearly open.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
 .control
 save v(outp) v(outn) v(inp) v(inn)
 tran 5n 70u 20u 5n

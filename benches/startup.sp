@@ -13,10 +13,13 @@ elbamp start-up
 * ramp: the supply rises in 10 us. preset: the outputs start at vdd with the
 * supply already up. late: ibias is applied 20 us after the supply starts.
 * The runs made outside CI change ramp and cm_shift (mixer common mode).
+* Each ibias line carries 1 pF of pin and route, without which the cold
+* corners stop with a time step too small while the bias diode turns on.
 
 * ramp
 Vdd_ramp      vdd_ramp      0             pwl(0 0 {ramp} {vdd})
 Ibias_ramp    vdd_ramp      ibias_ramp    pwl(0 0 {ramp} 10u)
+Cbias_ramp    ibias_ramp    0             1p
 Vcm_ramp      vcm_ramp      0             pwl(0 0 {ramp} {vdd/2+cm_shift})
 Vsp_ramp      srcp_ramp     vcm_ramp      dc {voff/2}
 Vsn_ramp      srcn_ramp     vcm_ramp      dc {-voff/2}
@@ -29,6 +32,7 @@ Cn_ramp       outn_ramp     0             50p
 * preset
 Vdd_preset    vdd_preset    0             {vdd}
 Ibias_preset  vdd_preset    ibias_preset  10u
+Cbias_preset  ibias_preset  0             1p
 Vcm_preset    vcm_preset    0             {vdd/2+cm_shift}
 Vsp_preset    srcp_preset   vcm_preset    dc {voff/2}
 Vsn_preset    srcn_preset   vcm_preset    dc {-voff/2}
@@ -42,6 +46,7 @@ Cn_preset     outn_preset   0             50p
 * late
 Vdd_late      vdd_late      0             pwl(0 0 {ramp} {vdd})
 Ibias_late    vdd_late      ibias_late    pwl(0 0 20u 0 21u 10u)
+Cbias_late    ibias_late    0             1p
 Vcm_late      vcm_late      0             pwl(0 0 {ramp} {vdd/2+cm_shift})
 Vsp_late      srcp_late     vcm_late      dc {voff/2}
 Vsn_late      srcn_late     vcm_late      dc {-voff/2}
