@@ -24,3 +24,43 @@ the drains of the input pair were crossed, so that inp drove the outn stage and 
 R2 was positive. The fix makes the diode's net the vbp port, which elbamp_core ties to iref, and
 takes the drain of MPinp to drvp, so that outp rises with inp and the summing node fed from outp
 closes a negative loop.
+
+## 3 Buffer loop margin below 50 deg at the fast corners
+
+The first cut of elbamp_buffer had 1.35 pF Miller capacitors with 2.1 kOhm nulling resistors and
+gave 64 deg alone at tt on 50 pF. In place, pm_buffer read 51.6 deg at tt and 46.1 deg at
+fast_cold and 46.7 deg at fast_hot on 50 pF (`signoff sim signoff/elbamp.toml stb_buffer`), below
+the specification's 50 deg. The in-place return ratio carries the phase of the outer loops, and
+the fast corners put the buffer's crossover at 33 MHz, close to the output pole on 50 pF. A
+larger nulling resistor moved the left-half-plane zero down and raised the margin on 50 pF, but
+on 10 pF at the cold corners it held the gain above 0 dB out to 130 MHz and the margin fell to
+41 deg. The fix raises both Miller capacitors to 2.17 pF and keeps the 2.1 kOhm resistors, which
+gives at least 64.0 deg at every corner and load, with the in-place crossover between 14.8 MHz
+(slow_hot) and 25.3 MHz (fast_cold) on 50 pF.
+
+## 4 Buffer gm peak at the pair handover
+
+The plan's current switch moves the tail of the pair turning off into the other pair through a
+1:3 mirror, which holds gm constant for square-law pairs. In the first sizing runs of the buffer
+(scratch decks, not kept), with the pairs in moderate inversion, gm peaked 15 % to 19 % above its
+mid value during each handover at tt, and 13 % to 23 % at the slow corners, where at 3.0 V the
+two handovers overlap near 1.5 V. The fix moves the pairs near weak inversion (gm/Id near 21 for
+the NMOS pair and 19 for the PMOS pair), where gm follows the tail current, and trims the moves
+to 1:1.4 into the NMOS tail and 1:2 into the PMOS tail. `make dr1` now reads at most 9.2 %.
+
+## 5 Startup run stopped at the cold corners
+
+The first whole `signoff run` voided the startup bench at slow_cold and fast_cold with "Timestep
+too small" at the ibias node, 5.3 us and 3.7 us into the 10 us supply ramp. The bench drove
+ibias from an ideal current source into the bias diode alone, which leaves a node with no
+capacitance while the diode turns on. The fix gives each ibias line 1 pF of pin and route
+capacitance in the bench, and every start now runs at every corner.
+
+## 6 hd3 operating point at fast_cold
+
+In the same run the hd3 bench at fast_cold converged its operating point only by ngspice's
+transient fallback, after gmin stepping failed at the bench's tolerances (reltol 1e-6, abstol
+1e-14). The switch mirrors of the buffer that carry no current at the operating point leave
+their nodes nearly open. The fix adds a 1 TOhm shunt to every node of the hd3 bench
+(`rshunt=1e12`), after which gmin stepping converges. The buffer_gm bench carries the same shunt
+for the same reason at 0.85 V to 0.9 V of input at slow_cold.
