@@ -13,7 +13,7 @@ The findings and their state are listed in the table below.
 | Id | Failing case | Severity | Fix | Covered by | Status |
 |---|---|---|---|---|---|
 | DR1 | The buffer input pairs hand over inside the output swing, so the buffer gm halves over part of every cycle and HD3 reaches about -65 dBc at slow_hot | serious | Constant-gm input stage, the tail of the pair turning off moved into the other pair, gm within 10 % from 0.75 V to 2.25 V. Stability measured at 0 and +-150 mV at the pins | `make dr1` (gm_in sweep at the five corners), the hd3 row at every corner, the three pm rows at three DC points | Met on the schematic. gm within 9.3 % at every corner (section 2.1), HD3 at most -98.6 dBc, every pm row met. The hd3 run at 3.0 V and tt with the offset at 0 and 50 mV is not made yet |
-| DR2 | Opening only the wire from out to inn leaves the outer loops closed around the buffer, so the margin read there means nothing | serious | The buffer loop is opened at the buffer output ahead of its split to inn, R2, the sense divider and the load (elbamp_open), and the buffer alone is designed for 20 MHz and 65 deg at slow_hot on 50 pF | stb_buffer bench and the pm_buffer row, both loads, three DC points, both sides | Met on the schematic. pm_buffer at least 64.0 deg (fast_hot, 50 pF). The in-place crossover at slow_hot is 14.8 MHz, below the plan's 20 MHz, because the Miller capacitors were raised for the fast corners (failure note 3) |
+| DR2 | Opening only the wire from out to inn leaves the outer loops closed around the buffer, so the margin read there means nothing | serious | The buffer loop is opened at the buffer output ahead of its split to inn, R2, the sense divider and the load (elbamp_open), and the buffer alone is designed for 20 MHz and 65 deg at slow_hot on 50 pF | stb_buffer bench and the pm_buffer row, both loads, three DC points, both sides | Met on the schematic. pm_buffer at least 64.0 deg (fast_hot, 50 pF). The in-place crossover at slow_hot is 14.8 MHz, below the plan's 20 MHz, because the Miller capacitors were raised for the fast corners (failure note 3). The output stage idles at 0.85 mA at tt against the plan's 0.75 mA, with 1.0 mA for the whole buffer as planned, from an operating point of one buffer in unity gain at 1.65 V (scratch deck, not kept) |
 | DR3 | A model built from DC sweeps of the forward path reads about -55 dBc and misses the Miller-current error that sets HD3 at 200 kHz | serious | Each nonlinearity is taken where it acts (Miller stages as gm(v) charging their capacitor, the buffer input stage from a common-mode sweep) and the model first matches a one-buffer transient | The model bench, the model_agreement and hd3_model rows and the planted distortion fault | Open. Covered when the model lands. Neither the model nor the fault is built |
 | DR4 | At slow_cold with the mixer at vdd/2 + 0.3 V, or with both outputs high, the input pair leaves its range and the channel can hold a wrong stable state | serious | Input pair in its own n-well tied to its common source, tail saturating near 0.14 V, the CMFB steers 60 % of the first-stage load. Worst of three starts | startup bench and row at every corner, and `make dr4` (slow_cold, mixer at vdd/2 + 0.3 V, 100 ns ramp) | Met on the schematic. Every start settles at every corner, and in the `make dr4` run (section 2.2) |
 | DR5 | The kit's hv PMOS gives gm1 of at most 0.72 mS at 40 uA, not 0.8 mS | minor | Bandwidth and noise budgets restated per corner. The pair current is kept | noise and bandwidth rows at every corner | Met on the schematic. Noise at most 23.3 uVrms, bandwidth at least 3.12 MHz (slow_hot) |
