@@ -4,9 +4,11 @@ elbamp buffer input transconductance over common mode
 * ---------------------------------------------------------------------------
 .include ../build/elbamp_buffer.spice
 
+.param ibias    = 10u
+
 * supply and bias
 Vdd   vdd   0     {vdd}
-Iref  iref  0     10u
+Iref  iref  0     {ibias}
 
 * The loop is closed for DC through Lfb while Cac holds inn at AC ground, so
 * the AC run reads the open-loop gain from inp to out at each common mode.

@@ -4,15 +4,17 @@ elbamp input-referred noise
 * ---------------------------------------------------------------------------
 .include ../spice/elbamp.spice
 
-.param vpin = 50m
+.param vpin     = 50m
+.param ibias    = 10u
+.param cm_shift = 0
 
 * supply and bias
 Vdd   vdd   0     {vdd}
-Ibias vdd   ibias 10u
+Ibias vdd   ibias {ibias}
 
 * The pins are driven from zero impedance, which gives the OTA its highest
 * noise gain, and referred to Vsp alone, which carries the whole difference.
-Vcm   vcm   0     {vdd/2}
+Vcm   vcm   0     {vdd/2+cm_shift}
 Vsp   inp   vcm   dc {vpin/2} ac 1
 Vsn   inn   vcm   dc {-vpin/2}
 

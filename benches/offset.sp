@@ -4,9 +4,11 @@ elbamp input offset
 * ---------------------------------------------------------------------------
 .include ../spice/elbamp.spice
 
+.param ibias    = 10u
+
 * supply and bias
 Vdd   vdd   0     {vdd}
-Ibias vdd   ibias 10u
+Ibias vdd   ibias {ibias}
 
 * pins at zero offset
 Vinp  inp   0     {vdd/2}

@@ -5,14 +5,16 @@ elbamp supply power
 .include ../spice/elbamp.spice
 .include mixer.inc
 
-.param voff = 66.8m
+.param voff     = 66.8m
+.param ibias    = 10u
+.param cm_shift = 0
 
 * supply and bias
 Vdd   vdd   0     {vdd}
-Ibias vdd   ibias 10u
+Ibias vdd   ibias {ibias}
 
 * mixer, 50 mV at the pins
-Vcm   vcm   0     {vdd/2}
+Vcm   vcm   0     {vdd/2+cm_shift}
 Vsp   srcp  vcm   dc {voff/2}
 Vsn   srcn  vcm   dc {-voff/2}
 Xmp   srcp  inp   0 mixer

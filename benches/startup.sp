@@ -8,6 +8,7 @@ elbamp start-up
 .param voff     = 66.8m
 .param ramp     = 10u
 .param cm_shift = 0
+.param ibias    = 10u
 
 * Three channels start side by side in one run, each with its own supply.
 * ramp: the supply rises in 10 us. preset: the outputs start at vdd with the
@@ -18,7 +19,7 @@ elbamp start-up
 
 * ramp
 Vdd_ramp      vdd_ramp      0             pwl(0 0 {ramp} {vdd})
-Ibias_ramp    vdd_ramp      ibias_ramp    pwl(0 0 {ramp} 10u)
+Ibias_ramp    vdd_ramp      ibias_ramp    pwl(0 0 {ramp} {ibias})
 Cbias_ramp    ibias_ramp    0             1p
 Vcm_ramp      vcm_ramp      0             pwl(0 0 {ramp} {vdd/2+cm_shift})
 Vsp_ramp      srcp_ramp     vcm_ramp      dc {voff/2}
@@ -31,7 +32,7 @@ Cn_ramp       outn_ramp     0             50p
 
 * preset
 Vdd_preset    vdd_preset    0             {vdd}
-Ibias_preset  vdd_preset    ibias_preset  10u
+Ibias_preset  vdd_preset    ibias_preset  {ibias}
 Cbias_preset  ibias_preset  0             1p
 Vcm_preset    vcm_preset    0             {vdd/2+cm_shift}
 Vsp_preset    srcp_preset   vcm_preset    dc {voff/2}
@@ -45,7 +46,7 @@ Cn_preset     outn_preset   0             50p
 
 * late
 Vdd_late      vdd_late      0             pwl(0 0 {ramp} {vdd})
-Ibias_late    vdd_late      ibias_late    pwl(0 0 20u 0 21u 10u)
+Ibias_late    vdd_late      ibias_late    pwl(0 0 20u 0 21u {ibias})
 Cbias_late    ibias_late    0             1p
 Vcm_late      vcm_late      0             pwl(0 0 {ramp} {vdd/2+cm_shift})
 Vsp_late      srcp_late     vcm_late      dc {voff/2}

@@ -5,14 +5,16 @@ elbamp buffer loop gain
 .include ../spice/elbamp.spice
 .include mixer.inc
 
-.param cload = 50p
+.param cload    = 50p
+.param ibias    = 10u
+.param cm_shift = 0
 
 * supply and bias
 Vdd     vdd   0     {vdd}
-Ibias   vdd   ibias 10u
+Ibias   vdd   ibias {ibias}
 
 * mixer, differential DC set in the run
-Vcm     vcm   0     {vdd/2}
+Vcm     vcm   0     {vdd/2+cm_shift}
 Vsp     srcp  vcm   dc 0
 Esn     srcn  vcm   srcp vcm -1
 Xmp     srcp  inp   0 mixer

@@ -5,16 +5,18 @@ elbamp transient gain at 100 kHz
 .include ../spice/elbamp.spice
 .include mixer.inc
 
-.param voff  = 66.8m
-.param vpeak = 33.4m
-.param fsig  = 100k
+.param voff     = 66.8m
+.param vpeak    = 33.4m
+.param fsig     = 100k
+.param ibias    = 10u
+.param cm_shift = 0
 
 * supply and bias
 Vdd   vdd   0     {vdd}
-Ibias vdd   ibias 10u
+Ibias vdd   ibias {ibias}
 
 * mixer, 50 mV at the pins and 0.1 Vpp differential
-Vcm   vcm   0     {vdd/2}
+Vcm   vcm   0     {vdd/2+cm_shift}
 Vsp   srcp  vcm   sin({voff/2}  {vpeak}  {fsig})
 Vsn   srcn  vcm   sin({-voff/2} {-vpeak} {fsig})
 Xmp   srcp  inp   0 mixer

@@ -19,4 +19,11 @@ Xnetwork inp inn sump sumn outp outn vss                   elbamp_network
 Xcore    vdd vss sump sumn oap_drive oan_drive outp outn icore elbamp_core
 Xbufp    vdd vss oap outp outp_drive ibufp                 elbamp_buffer
 Xbufn    vdd vss oan outn outn_drive ibufn                 elbamp_buffer
+
+* Routes between the blocks, estimated until the channel is drawn. The core's
+* own wiring comes from its extracted layout.
+XCWoap   oap_drive vss cparasitic C=50f                    ; core to buffer
+XCWoan   oan_drive vss cparasitic C=50f
+XCWoutp  outp      vss cparasitic C=30f                    ; sense line back to the core
+XCWoutn  outn      vss cparasitic C=30f
 .ends elbamp_open

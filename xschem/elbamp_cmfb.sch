@@ -86,7 +86,3 @@ C {devices/lab_pin.sym} 1860 300 0 0 {name=l36 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1900 330 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1900 300 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {matches the drain of MPsense} 1840 350 0 0 0.18 0.18 {}
-T {wire loads, estimate until drawn} 0 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CWvcmn model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l39 sig_type=std_logic lab=vcmn}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l40 sig_type=std_logic lab=vss}

@@ -33,28 +33,3 @@ C {devices/lab_pin.sym} 400 -20 0 0 {name=l11 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l12 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 400 20 0 0 {name=l13 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 600 -20 0 1 {name=l14 sig_type=std_logic lab=vcmn}
-T {wire loads, estimate until drawn} 0 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CWoap model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 0 270 0 0 {name=l15 sig_type=std_logic lab=oap}
-C {devices/lab_pin.sym} 0 330 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {to the buffer} -40 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=CWoan model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 200 270 0 0 {name=l17 sig_type=std_logic lab=oan}
-C {devices/lab_pin.sym} 200 330 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {to the buffer} 160 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=CWoutp model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 400 270 0 0 {name=l19 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 400 330 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {sense line} 360 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CWoutn model=cparasitic C=30f spiceprefix=X}
-C {devices/lab_pin.sym} 600 270 0 0 {name=l21 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 600 330 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {sense line} 560 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=CWsump model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 800 270 0 0 {name=l23 sig_type=std_logic lab=sump}
-C {devices/lab_pin.sym} 800 330 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {summing node} 760 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 300 0 0 {name=CWsumn model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 270 0 0 {name=l25 sig_type=std_logic lab=sumn}
-C {devices/lab_pin.sym} 1000 330 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {summing node} 960 350 0 0 0.18 0.18 {}

@@ -134,10 +134,3 @@ C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CCn model=cap_cmim w=41e-6 l=41e-6
 C {devices/lab_pin.sym} 2000 570 0 0 {name=l63 sig_type=std_logic lab=zeron}
 C {devices/lab_pin.sym} 2000 630 0 0 {name=l64 sig_type=std_logic lab=outn}
 T {as CCp} 1960 650 0 0 0.18 0.18 {}
-T {wire loads, estimate until drawn} 0 820 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CWdrvp model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 0 870 0 0 {name=l65 sig_type=std_logic lab=drvp}
-C {devices/lab_pin.sym} 0 930 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 900 0 0 {name=CWdrvn model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 200 870 0 0 {name=l67 sig_type=std_logic lab=drvn}
-C {devices/lab_pin.sym} 200 930 0 0 {name=l68 sig_type=std_logic lab=vss}
