@@ -38,12 +38,32 @@ build/%.spice: xschem/%.sch xschem/*.sym
 
 build/elbamp_core.spice: xschem/elbamp_ota.sch xschem/elbamp_cmfb.sch
 
+# core layout
+# Magic waits at its console after a script error, so it reads /dev/null and
+# the rule checks that the GDS was written.
+.PHONY: layout layout-png
+MAGIC    = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS      = build/layout/elbamp_core.gds
+
+layout: $(GDS)
+
+$(GDS): layout/elbamp_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/elbamp_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "no $@"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# picture of the core for the datasheet, outside CI
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/elbamp_core_layout.png
+
 # channel at typical
 sim: netlists venv
 	$(RUN) signoff sim signoff/elbamp.toml tran --corner tt
 
 # the test command of the README
-test: netlists venv
+test: netlists venv layout
 	$(RUN) python3 -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do $(RUN) signoff run $$config || exit 1; done
 

@@ -3,6 +3,9 @@ elbamp transient gain at 100 kHz
 * tran.sp  transient gain, 1 Vpp output on 50 pF
 * ---------------------------------------------------------------------------
 .include ../spice/elbamp.spice
+.include ../build/elbamp_bias.spice
+.include ../build/elbamp_buffer.spice
+.include ../build/elbamp_network.spice
 .include mixer.inc
 
 .param voff     = 66.8m
