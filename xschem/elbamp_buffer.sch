@@ -68,13 +68,15 @@ C {devices/lab_pin.sym} 2220 0 0 0 {name=l30 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2260 30 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2260 0 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {one unit out of MPC} 2200 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2560 0 0 0 {name=MPC l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2560 0 0 0 {name=MPC l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 30 0 1 {name=l33 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 2540 0 0 0 {name=l34 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 2580 -30 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2580 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {2/2 um, Vsg + 0.6 V for the
-cascodes and the P switch} 2520 50 0 0 0.18 0.18 {}
+T {4/2 um, Vsg + 0.35 V for the
+cascodes and the P switch. Widened
+from 2/2 um, at which MP7 and MP8
+left saturation at ff and 85 C} 2520 50 0 0 0.18 0.18 {}
 T {class-AB bias stacks} 0 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPS2 l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l37 sig_type=std_logic lab=vabn}
@@ -207,7 +209,7 @@ C {devices/lab_pin.sym} 660 1230 0 1 {name=l109 sig_type=std_logic lab=gtop}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l110 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 660 1170 0 1 {name=l111 sig_type=std_logic lab=fpl}
 C {devices/lab_pin.sym} 660 1200 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {cascode, 0.12 V over
+T {cascode, 0.26 V over
 saturation at tt} 600 1250 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 1200 0 0 {name=MP8 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1230 0 1 {name=l113 sig_type=std_logic lab=gp}
