@@ -148,25 +148,34 @@ def harmonics(values, periods, orders):
     return amplitudes
 
 
-def tail_mean(time, trace, tail=0.05):
+def tail_mean(time, trace, tail=0.05, start=None):
+    """Mean over the last share (tail) of the record from start to its end."""
     time = np.asarray(time, dtype=float)
-    window = time >= time[-1] - tail * (time[-1] - time[0])
+    start = time[0] if start is None else start
+    window = time >= time[-1] - tail * (time[-1] - start)
     if np.count_nonzero(window) < 2:
         raise MeasureError("final window holds fewer than two samples")
     return float(np.mean(np.asarray(trace, dtype=float)[window]))
 
 
-def settling(time, traces, band, tail=0.05):
-    """Last moment at which any trace lies outside +-band of its final value.
+def settling(time, traces, band, tail=0.05, start=None):
+    """Time from start until every trace stays within +-band of its final value.
 
-    The final value is the mean over the last share (tail) of the record, and
-    the moment is interpolated between the samples either side of the edge.
+    The final value is the mean over the last share (tail) of the record after
+    start, and the moment is interpolated between the samples either side of
+    the edge. A trace that stays inside its band from start on gives 0.
     """
     time = np.asarray(time, dtype=float)
-    settle = time[0]
+    start = float(time[0] if start is None else start)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(
+            f"settling start {start:g} s lies outside the record "
+            f"({time[0]:g} s to {time[-1]:g} s)")
+
+    settle = start
     for trace in traces:
         trace = np.asarray(trace, dtype=float)
-        error = trace - tail_mean(time, trace, tail)
+        error = trace - tail_mean(time, trace, tail, start)
         outside = np.flatnonzero(np.abs(error) > band)
         if outside.size == 0:
             continue
@@ -177,7 +186,28 @@ def settling(time, traces, band, tail=0.05):
         edge = math.copysign(band, error[last])
         share = (error[last] - edge) / (error[last] - error[last + 1])
         settle = max(settle, time[last] + share * (time[last + 1] - time[last]))
-    return float(settle)
+    return float(settle - start)
+
+
+def stimulus_end(time, traces, tolerance=1e-6):
+    """First sample from which every trace holds its final value.
+
+    A trace departs from its final (last) value where the difference exceeds
+    tolerance times its largest magnitude. Meant for ideal bench sources.
+    """
+    time = np.asarray(time, dtype=float)
+    end = 0
+    for trace in traces:
+        trace = np.asarray(trace, dtype=float)
+        scale = float(np.max(np.abs(trace)))
+        if scale == 0.0:
+            raise MeasureError("a stimulus stays at zero over the whole record")
+        departs = np.flatnonzero(np.abs(trace - trace[-1]) > tolerance * scale)
+        if departs.size:
+            end = max(end, int(departs[-1]) + 1)
+    if end == time.size - 1:
+        raise MeasureError("a stimulus is still moving at the end of the record")
+    return float(time[end])
 
 
 # ---------------------------------------------------------------------------
@@ -205,12 +235,21 @@ def bandwidth(frequency, gain_db, reference, drop_db=3.01):
         f"up to {frequency[-1]:g} Hz")
 
 
-def unity_crossing(frequency, loopgain):
-    """Return (crossover frequency, phase margin in degrees) of a return ratio."""
+def loop_margins(frequency, loopgain):
+    """Return (crossings, gain_margins) of a return ratio T.
+
+    crossings lists (frequency, phase margin in deg) at every frequency where
+    |T| passes through 1, either way. gain_margins lists (frequency, margin in
+    dB) at every frequency where the phase of T passes through -180 deg,
+    modulo 360, with |T| below 1. Both are interpolated linearly in log f.
+    """
     frequency = _check_sweep(frequency)
     loopgain = np.asarray(loopgain, dtype=complex)
+    if np.any(loopgain == 0.0):
+        raise MeasureError("T is zero at a point of the sweep")
     level = 20.0 * np.log10(np.abs(loopgain))
     phase = np.degrees(np.unwrap(np.angle(loopgain)))
+    logf = np.log(frequency)
 
     # A phase near 180 deg at the start means the probe sees positive
     # feedback or the opposite sign convention, and no margin follows from it.
@@ -221,13 +260,35 @@ def unity_crossing(frequency, loopgain):
         raise MeasureError(
             f"phase of T is {phase[0]:.1f} deg at {frequency[0]:g} Hz, not near 0")
 
-    for index in range(frequency.size - 1):
-        if level[index] >= 0.0 and level[index + 1] < 0.0:
-            f0, f1 = frequency[index], frequency[index + 1]
-            crossing = _log_interpolate(f0, f1, level[index], level[index + 1], 0.0)
-            share = math.log(crossing / f0) / math.log(f1 / f0)
-            angle = phase[index] + share * (phase[index + 1] - phase[index])
-            return crossing, 180.0 + angle
+    def between(index, share, values):
+        return values[index] + share * (values[index + 1] - values[index])
 
-    raise MeasureError(
-        f"|T| never falls through 1 up to {frequency[-1]:g} Hz")
+    # unity crossings
+    crossings = []
+    above = level >= 0.0
+    for index in np.flatnonzero(above[:-1] != above[1:]):
+        share = level[index] / (level[index] - level[index + 1])
+        crossings.append((float(np.exp(between(index, share, logf))),
+                          float(180.0 + between(index, share, phase))))
+
+    if not crossings:
+        raise MeasureError(
+            f"|T| never falls through 1 up to {frequency[-1]:g} Hz")
+    if above[-1]:
+        raise MeasureError(
+            f"|T| rises through 1 again at {crossings[-1][0]:g} Hz and is still "
+            f"above 1 at {frequency[-1]:g} Hz, the end of the sweep")
+
+    # phase crossings of -180 deg modulo 360
+    gain_margins = []
+    branch = np.floor((phase + 180.0) / 360.0).astype(int)
+    for index in np.flatnonzero(branch[:-1] != branch[1:]):
+        low, high = sorted((branch[index], branch[index + 1]))
+        for turn in range(low + 1, high + 1):
+            share = ((360.0 * turn - 180.0 - phase[index])
+                     / (phase[index + 1] - phase[index]))
+            margin = -between(index, share, level)
+            if margin > 0.0:
+                gain_margins.append((float(np.exp(between(index, share, logf))),
+                                     float(margin)))
+    return crossings, gain_margins

@@ -95,41 +95,90 @@ def bench_hd3(args, folder, note):
         "pin_offset_mv": 1e3 * float(np.mean(data["vin"][:samples])),
     }
 
-    if figures["out_vpp"] < SWING_MIN_VPP:
+    if figures["out_vpp"] < args.min_vpp:
         raise MeasureError(
-            f"output swing {figures['out_vpp']:.4f} Vpp is below {SWING_MIN_VPP} Vpp")
-    check_offset(figures["pin_offset_mv"])
+            f"output swing {figures['out_vpp']:.4f} Vpp is below {args.min_vpp} Vpp")
+
+    # the window keeps its width and moves with --offset-mv
+    half_window = (OFFSET_MAX_MV - OFFSET_MIN_MV) / 2.0
+    low, high = args.offset_mv - half_window, args.offset_mv + half_window
+    if not low <= figures["pin_offset_mv"] <= high:
+        raise MeasureError(
+            f"pin offset {figures['pin_offset_mv']:.3f} mV lies outside "
+            f"{low:g} mV to {high:g} mV")
     return figures
 
 
 def bench_stb(args, folder, note):
-    margins = {}
-    crossings = {}
+    crossings = []
+    gain_margins = []
     for path in find_files(folder, "stb_*.raw"):
         data = read_vectors(path, ("frequency", "loopgain"),
                             complex_values=("loopgain",))
         try:
-            crossing, margin = measure.unity_crossing(
+            file_crossings, file_margins = measure.loop_margins(
                 data["frequency"], data["loopgain"])
         except MeasureError as error:
             raise MeasureError(f"{path.name}: {error}") from None
 
-        margins[path.stem] = margin
-        crossings[path.stem] = crossing
-        note(f"{path.stem}: {margin:.2f} deg at {crossing / 1e6:.4g} MHz")
+        crossings += [((path.stem, point), margin) for point, margin in file_crossings]
+        gain_margins += [((path.stem, point), margin) for point, margin in file_margins]
 
-    label, margin = measure.worst(margins)
-    return {"pm_deg": margin, "ugf_mhz": crossings[label] / 1e6}
+        point, margin = measure.worst(file_crossings)
+        text = f"{path.stem}: {margin:.2f} deg at {point / 1e6:.4g} MHz"
+        if len(file_crossings) > 1:
+            text += f", worst of {len(file_crossings)} unity crossings"
+        if file_margins:
+            point, margin = measure.worst(file_margins)
+            text += f", gain margin {margin:.2f} dB at {point / 1e6:.4g} MHz"
+        else:
+            text += ", no phase crossing of -180 deg below unity gain"
+        note(text)
+
+    (_, point), margin = measure.worst(crossings)
+    figures = {"pm_deg": margin, "ugf_mhz": point / 1e6}
+    if gain_margins:
+        _, figures["gm_db"] = measure.worst(gain_margins)
+    else:
+        note("no gain margin, because in no file does the phase of T pass "
+             "through -180 deg with |T| below 1")
+    return figures
+
+
+def stimulus_ready(data, step):
+    """End of the last stimulus as the deck states it, checked against vdd and ibias."""
+    ready = data["ready"]
+    if np.any(ready != ready[0]):
+        raise MeasureError("ready is not one constant over the record")
+    ready = float(ready[0])
+
+    time = data["time"]
+    if not time[0] <= ready < time[-1]:
+        raise MeasureError(
+            f"ready time {ready * 1e6:.3f} us lies outside the record "
+            f"({time[0] * 1e6:.3f} us to {time[-1] * 1e6:.3f} us)")
+
+    complete = measure.stimulus_end(time, (data["vdd"], data["ibias"]))
+    if not ready - 1e-3 * step <= complete <= ready + 1.001 * step:
+        raise MeasureError(
+            f"vdd and ibias reach their final values at {complete * 1e6:.3f} us, "
+            f"not at the ready time {ready * 1e6:.3f} us")
+    return ready
 
 
 def bench_startup(args, folder, note):
     settle_times = {}
     offsets = {}
     for path in find_files(folder, "startup_*.raw"):
-        data, _ = read_transient(path, ("vout", "vocm", "vdd", "vin"))
+        data, step = read_transient(
+            path, ("vout", "vocm", "vdd", "vin", "ibias", "ready"))
         time = data["time"]
-        vout, vocm, vdd, vin = (measure.tail_mean(time, data[name])
-                                for name in ("vout", "vocm", "vdd", "vin"))
+        try:
+            ready = stimulus_ready(data, step)
+            vout, vocm, vdd, vin = (measure.tail_mean(time, data[name], start=ready)
+                                    for name in ("vout", "vocm", "vdd", "vin"))
+        except MeasureError as error:
+            raise MeasureError(f"{path.name}: {error}") from None
 
         if abs(vocm - vdd / 2.0) > COMMON_MODE_LIMIT:
             raise MeasureError(
@@ -140,16 +189,19 @@ def bench_startup(args, folder, note):
                 f"{path.name}: start failed, final vout {vout:.3f} V is not "
                 f"within {AMPLITUDE_LIMIT:.0%} of {args.expect:g} V")
 
+        # counted from the last stimulus, not from the start of the run
         try:
             check_offset(vin * 1e3)
-            settle = measure.settling(time, (data["vout"], data["vocm"]), args.band)
+            settle = measure.settling(
+                time, (data["vout"], data["vocm"]), args.band, start=ready)
         except MeasureError as error:
             raise MeasureError(f"{path.name}: {error}") from None
 
         settle_times[path.stem] = settle * 1e6
         offsets[path.stem] = vin * 1e3
-        note(f"{path.stem}: settled at {settle * 1e6:.3f} us, "
-             f"vout {vout:.4f} V, vocm {vocm:.4f} V, pins {vin * 1e3:.3f} mV")
+        note(f"{path.stem}: settled {settle * 1e6:.3f} us after its last stimulus "
+             f"at {ready * 1e6:.3f} us, vout {vout:.4f} V, vocm {vocm:.4f} V, "
+             f"pins {vin * 1e3:.3f} mV")
 
     label, settle_us = measure.worst(settle_times, highest=True)
     return {"settle_us": settle_us, "pin_offset_mv": offsets[label]}
@@ -184,6 +236,16 @@ def positive(text):
     return value
 
 
+def finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text} is not a finite number")
+    return value
+
+
 def build_parser():
     common = Parser(add_help=False)
     common.add_argument("--dir", type=Path,
@@ -202,8 +264,14 @@ def build_parser():
 
     hd3 = benches.add_parser("hd3", parents=[common], help="harmonic distortion")
     hd3.add_argument("--frequency", type=positive, required=True, help="tone (Hz)")
+    hd3.add_argument("--min-vpp", type=positive, default=SWING_MIN_VPP,
+                     help=f"least output swing (Vpp, default {SWING_MIN_VPP})")
+    hd3.add_argument("--offset-mv", type=finite,
+                     default=(OFFSET_MIN_MV + OFFSET_MAX_MV) / 2.0,
+                     help="expected pin offset, held to the same window width "
+                          f"(mV, default {(OFFSET_MIN_MV + OFFSET_MAX_MV) / 2.0:g})")
 
-    benches.add_parser("stb", parents=[common], help="worst phase margin")
+    benches.add_parser("stb", parents=[common], help="worst phase and gain margins")
 
     startup = benches.add_parser("startup", parents=[common], help="worst settling")
     startup.add_argument("--band", type=positive, required=True,

@@ -187,6 +187,27 @@ def test_reference_outside_sweep_fails():
 # Loop crossover and phase margin
 # ---------------------------------------------------------------------------
 
+def biquad(frequency, centre, q_zero, q_pole):
+    s = 1j * frequency / centre
+    return (1 + s / q_zero + s * s) / (1 + s / q_pole + s * s)
+
+
+def three_pole(frequency, gain):
+    return gain / (1 + 1j * frequency / 1e6) ** 3
+
+
+def margins(loopgain, stop=1e9):
+    frequency = np.logspace(1, math.log10(stop), 100 * round(math.log10(stop) - 1) + 1)
+    return measure.loop_margins(frequency, loopgain(frequency))
+
+
+def assert_points(found, expected, frequency_rel=0.01, value_abs=0.5):
+    assert len(found) == len(expected), found
+    for (frequency, value), (frequency_hand, value_hand) in zip(found, expected):
+        assert frequency == pytest.approx(frequency_hand, rel=frequency_rel)
+        assert value == pytest.approx(value_hand, abs=value_abs)
+
+
 # Hand values for T = 1000 / ((1 + s/10 kHz)(1 + s/p2)): |T| = 1 is a
 # quadratic in fc^2, and the margin is 180 - atan(fc/10k) - atan(fc/p2).
 @pytest.mark.parametrize("second, crossing, margin", [
@@ -194,36 +215,70 @@ def test_reference_outside_sweep_fails():
     (20e6, 9.1018e6, 65.593),
 ])
 def test_two_pole_margin(second, crossing, margin):
-    frequency = np.logspace(1, 9, 401)
-    found_crossing, found_margin = measure.unity_crossing(
-        frequency, two_pole(frequency, 1000, 10e3, second))
-    assert found_margin == pytest.approx(margin, abs=0.5)
-    assert found_crossing == pytest.approx(crossing, rel=0.01)
+    crossings, gain_margins = margins(lambda f: two_pole(f, 1000, 10e3, second))
+    assert_points(crossings, [(crossing, margin)])
+    assert gain_margins == []
 
 
+# The peaking biquad at 20 MHz lifts |T| above 1 again, and the notch at
+# 2 MHz pulls it below 1 early. Hand values from a root search on the exact T.
+def test_every_crossing_with_worst_last():
+    crossings, gain_margins = margins(
+        lambda f: two_pole(f, 500, 10e3, 100e6) * biquad(f, 20e6, 0.5, 4))
+    assert_points(crossings, [(5.9358e6, 115.109), (14.2473e6, 132.982),
+                              (23.6240e6, 32.995)])
+    assert measure.worst(crossings)[1] == pytest.approx(32.995, abs=0.5)
+    assert gain_margins == []
+
+
+def test_every_crossing_with_worst_first():
+    crossings, _ = margins(
+        lambda f: two_pole(f, 1000, 10e3, 20e6) * biquad(f, 2e6, 4, 0.5))
+    assert_points(crossings, [(1.7618e6, 47.051), (2.5037e6, 131.439),
+                              (8.2337e6, 91.307)])
+    assert measure.worst(crossings)[1] == pytest.approx(47.051, abs=0.5)
+
+
+def test_loop_above_one_at_the_end_fails():
+    with pytest.raises(MeasureError, match="still above 1"):
+        margins(lambda f: two_pole(f, 500, 10e3, 100e6) * biquad(f, 20e6, 0.5, 4),
+                stop=20e6)
+
+
+# Hand values for T = A / (1 + s/1 MHz)^3: the phase is -180 deg at
+# sqrt(3) MHz, where |T| = A/8, and |T| = 1 at sqrt(A^(2/3) - 1) MHz.
+@pytest.mark.parametrize("gain, crossing, margin, gain_margin", [
+    (4.0, 1.23282e6, 27.142, 6.0206),
+    (2.0, 0.76642e6, 67.598, 12.0412),
+])
+def test_known_gain_margin(gain, crossing, margin, gain_margin):
+    crossings, gain_margins = margins(lambda f: three_pole(f, gain))
+    assert_points(crossings, [(crossing, margin)])
+    assert_points(gain_margins, [(math.sqrt(3) * 1e6, gain_margin)], value_abs=0.02)
+
+
+# Three poles at 10 kHz, 1 MHz and 2 MHz: the phase passes -180 deg at
+# 1.425 MHz with |T| above 1, which is no gain margin.
 def test_unstable_loop_gives_negative_margin():
-    frequency = np.logspace(1, 9, 401)
-    loopgain = two_pole(frequency, 1000, 10e3, 1e6) / (1 + 1j * frequency / 2e6)
-    _, margin = measure.unity_crossing(frequency, loopgain)
-    assert margin < 0.0
+    crossings, gain_margins = margins(
+        lambda f: two_pole(f, 1000, 10e3, 1e6) / (1 + 1j * f / 2e6))
+    assert_points(crossings, [(2.42525e6, -27.845)])
+    assert gain_margins == []
 
 
 def test_loop_without_crossing_fails():
-    frequency = np.logspace(1, 5, 201)
     with pytest.raises(MeasureError, match="never falls"):
-        measure.unity_crossing(frequency, two_pole(frequency, 1000, 10e3, 10e6))
+        margins(lambda f: two_pole(f, 1000, 10e3, 10e6), stop=1e5)
 
 
 def test_loop_below_one_fails():
-    frequency = np.logspace(1, 9, 401)
     with pytest.raises(MeasureError, match="below 1"):
-        measure.unity_crossing(frequency, two_pole(frequency, 0.5, 10e3, 10e6))
+        margins(lambda f: two_pole(f, 0.5, 10e3, 10e6))
 
 
 def test_positive_feedback_fails():
-    frequency = np.logspace(1, 9, 401)
     with pytest.raises(MeasureError, match="not near 0"):
-        measure.unity_crossing(frequency, -two_pole(frequency, 1000, 10e3, 10e6))
+        margins(lambda f: -two_pole(f, 1000, 10e3, 10e6))
 
 
 # ---------------------------------------------------------------------------
@@ -257,3 +312,68 @@ def test_trace_still_moving_at_the_end_fails():
     ramp = time * 1e4
     with pytest.raises(MeasureError, match="at the end"):
         measure.settling(time, (ramp,), 5e-3)
+
+
+# A step at 20 us read from its stimulus at 20 us and from the start of the run
+def test_settling_counted_from_start():
+    time = linearized_time(100e-6, 10e-9)
+    vout = first_order(time, 20e-6, 0.5, 2e-6)
+    assert measure.settling(time, (vout,), 5e-3, start=20e-6) == pytest.approx(
+        2e-6 * math.log(100), abs=1e-9)
+    assert measure.settling(time, (vout,), 5e-3) == pytest.approx(
+        20e-6 + 2e-6 * math.log(100), abs=1e-9)
+
+
+def test_settled_before_start_gives_zero():
+    time = linearized_time(100e-6, 10e-9)
+    vout = first_order(time, 5e-6, 0.5, 2e-6)
+    assert measure.settling(time, (vout,), 5e-3, start=40e-6) == 0.0
+
+
+def test_final_value_follows_start():
+    # the last 5 % of the 20 us after start is the last 1 us
+    time = linearized_time(100e-6, 10e-9)
+    vout = np.where(time > 98.5e-6, 0.5, 0.0)
+    assert measure.tail_mean(time, vout, start=80e-6) == pytest.approx(0.5)
+    assert measure.tail_mean(time, vout) == pytest.approx(0.5 * 150 / 501, rel=1e-6)
+
+
+@pytest.mark.parametrize("start", [-1e-6, 100e-6, 150e-6])
+def test_settling_start_outside_record_fails(start):
+    time = linearized_time(100e-6, 10e-9)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.settling(time, (np.zeros(time.size),), 5e-3, start=start)
+
+
+# ---------------------------------------------------------------------------
+# Stimulus timing
+# ---------------------------------------------------------------------------
+
+def test_stimulus_end_is_the_later_source():
+    time = linearized_time(100e-6, 20e-9)
+    supply = 3.3 * np.minimum(time / 10e-6, 1.0)
+    bias = 10e-6 * np.clip((time - 20e-6) / 1e-6, 0.0, 1.0)
+    assert measure.stimulus_end(time, (supply, bias)) == pytest.approx(21e-6, abs=1e-12)
+    assert measure.stimulus_end(time, (supply,)) == pytest.approx(10e-6, abs=1e-12)
+
+
+def test_steady_stimulus_ends_at_the_first_sample():
+    time = linearized_time(100e-6, 20e-9)
+    assert measure.stimulus_end(time, (np.full(time.size, 3.3),)) == 0.0
+
+
+def test_slow_ramp_end_is_resolved():
+    # a 1 ms ramp is 2e-5 short of its final value one 20 ns step early
+    time = linearized_time(1.1e-3, 20e-9)
+    supply = 3.6 * np.minimum(time / 1e-3, 1.0)
+    assert measure.stimulus_end(time, (supply,)) == pytest.approx(1e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("trace, words", [
+    (lambda time: time * 1e4, "still moving"),
+    (lambda time: np.zeros(time.size), "zero"),
+])
+def test_bad_stimulus_fails(trace, words):
+    time = linearized_time(100e-6, 20e-9)
+    with pytest.raises(MeasureError, match=words):
+        measure.stimulus_end(time, (trace(time),))

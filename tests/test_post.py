@@ -102,14 +102,47 @@ write {name}.raw loopgain
 """
 
 
-def startup_deck(name, tau=2e-6, level=0.5, latched=False, pins=50e-3):
+# T written from its formula, with s = j f in Hz
+LOOPS = {
+    "peak":     "500 / ((1 + s / 10e3) * (1 + s / 100e6))"
+                " * (1 + s / 10e6 + s * s / 400e12) / (1 + s / 80e6 + s * s / 400e12)",
+    "notch":    "1000 / ((1 + s / 10e3) * (1 + s / 20e6))"
+                " * (1 + s / 8e6 + s * s / 4e12) / (1 + s / 1e6 + s * s / 4e12)",
+    "gain_4":   "4 / ((1 + s / 1e6) * (1 + s / 1e6) * (1 + s / 1e6))",
+    "gain_2":   "2 / ((1 + s / 1e6) * (1 + s / 1e6) * (1 + s / 1e6))",
+    "unstable": "1000 / ((1 + s / 10e3) * (1 + s / 1e6) * (1 + s / 2e6))",
+}
+
+
+def formula_deck(name, loop, stop="1g"):
+    return f"""stb formula stand-in
+vprobe in 0 dc 0 ac 1
+rload in 0 1k
+.control
+ac dec 100 10 {stop}
+let s = j(frequency)
+let loopgain = {LOOPS[loop]}
+write {name}.raw loopgain
+.endc
+.end
+"""
+
+
+def startup_deck(name, tau=2e-6, level=0.5, latched=False, pins=50e-3,
+                 step=20e-6, bias_end=20e-6, ready="20u", supply_end=10e-6):
+    # vbias stands in for the ibias source, rising over the last 1 us to bias_end
     common_mode = "v(supply)" if latched else "v(mid)"
+    supply = "3.3" if supply_end is None else f"pwl(0 0 {supply_end} 3.3)"
+    bias = "1" if bias_end is None else f"pwl(0 0 {bias_end - 1e-6} 0 {bias_end} 1)"
+    ready_line = "" if ready is None else f"let ready = 0 * vout + {ready}"
+    ready_name = "" if ready is None else "ready"
     return f"""startup bench stand-in
 vpins pins 0 {pins}
-vsupply supply 0 pwl(0 0 10u 3.3)
+vsupply supply 0 {supply}
+vbias bias 0 {bias}
 rtop supply mid 10k
 rbottom mid 0 10k
-vstep drive 0 pwl(0 0 20u 0 20.001u {level})
+vstep drive 0 pwl(0 0 {step} 0 {step + 1e-9} {level})
 rfilter drive out 1k
 cfilter out 0 {tau / 1e3:.6e}
 .control
@@ -119,7 +152,9 @@ let vout = v(out)
 let vocm = {common_mode}
 let vdd = v(supply)
 let vin = v(pins)
-write {name}.raw vout vocm vdd vin
+let ibias = v(bias)
+{ready_line}
+write {name}.raw vout vocm vdd vin ibias {ready_name}
 .endc
 .end
 """
@@ -260,6 +295,64 @@ def test_stb_worst_margin(simulate, post):
     assert margins["stb_dc0_p"] == pytest.approx(65.593, abs=0.5)
 
 
+# Hand values of the formulas from test_measure.py. The peak loop is worst at
+# its third crossing (33.0 deg) and the notch loop at its first (47.1 deg).
+@pytest.mark.parametrize("names", [("stb_dc0_p", "stb_dc1_n"), ("stb_dc1_n", "stb_dc0_p")])
+def test_stb_every_crossing_judged(simulate, post, names):
+    simulate(formula_deck(names[0], "peak"), name="a.sp")
+    simulate(formula_deck(names[1], "notch"), name="b.sp")
+    result = post("stb")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["pm_deg"] == pytest.approx(32.995, abs=0.5)
+    assert result.figures["ugf_mhz"] == pytest.approx(23.624, rel=0.01)
+    assert "gm_db" not in result.figures
+    lines = [line for line in result.stdout.splitlines() if line.startswith("stb_")]
+    margins = {line.split(":")[0]: float(line.split()[1]) for line in lines}
+    assert margins[names[0]] == pytest.approx(32.995, abs=0.5)
+    assert margins[names[1]] == pytest.approx(47.051, abs=0.5)
+    assert all("worst of 3 unity crossings" in line for line in lines)
+
+
+# Three poles at 1 MHz with a dc gain of 4 give 6.02 dB at 1.732 MHz, and
+# with 2 they give 12.04 dB. The notch loop has no phase crossing.
+@pytest.mark.parametrize("loops, margin, crossing, gain_margin", [
+    (("gain_4", "gain_2"), 27.142, 1.23282, 6.0206),
+    (("gain_2", "gain_4"), 27.142, 1.23282, 6.0206),
+    (("notch", "gain_2"), 47.051, 1.7618, 12.0412),
+    (("gain_2", "notch"), 47.051, 1.7618, 12.0412),
+])
+def test_stb_gain_margin(simulate, post, loops, margin, crossing, gain_margin):
+    simulate(formula_deck("stb_dc0_p", loops[0]), name="a.sp")
+    simulate(formula_deck("stb_dc1_n", loops[1]), name="b.sp")
+    result = post("stb")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert result.figures["ugf_mhz"] == pytest.approx(crossing, rel=0.01)
+    assert result.figures["gm_db"] == pytest.approx(gain_margin, abs=0.02)
+    assert "gain margin 12.04 dB at 1.732 MHz" in result.stdout
+
+
+@pytest.mark.parametrize("loop", ["two_pole", "unstable"])
+def test_stb_without_gain_margin(simulate, post, loop):
+    if loop == "two_pole":
+        simulate(stb_deck("stb_dc0_p"))
+    else:
+        simulate(formula_deck("stb_dc0_p", loop))
+    result = post("stb")
+    assert result.returncode == 0, result.stderr
+    assert "gm_db" not in result.figures
+    assert "gm_db" not in result.stdout
+    assert "no gain margin" in result.stdout
+    assert "no phase crossing of -180 deg below unity gain" in result.stdout
+    if loop == "unstable":
+        assert result.figures["pm_deg"] == pytest.approx(-27.845, abs=0.5)
+
+
+def test_stb_loop_above_one_at_the_end_fails(simulate, post):
+    simulate(formula_deck("stb_dc0_p", "peak", stop="20meg"))
+    assert_failed(post("stb"), "stb_dc0_p.raw", "still above 1")
+
+
 def test_stb_file_without_crossing_fails(simulate, post):
     simulate(stb_deck("stb_dc0_p"), name="a.sp")
     simulate(stb_deck("stb_dc1_n", stop="100k"), name="b.sp")
@@ -280,9 +373,56 @@ def test_startup_known_settling(simulate, post):
     simulate(startup_deck("startup_slow", tau=3e-6), name="b.sp")
     result = post("startup", "--band", "5e-3", "--expect", "0.5")
     assert result.returncode == 0, result.stderr
-    assert result.figures["settle_us"] == pytest.approx(20.0 + 3.0 * math.log(100), abs=0.02)
-    assert "startup_fast: settled at 29.2" in result.stdout
+    assert result.figures["settle_us"] == pytest.approx(3.0 * math.log(100), abs=0.02)
+    assert "startup_fast: settled 9.2" in result.stdout
+    assert "after its last stimulus at 20.000 us" in result.stdout
     assert result.figures["pin_offset_mv"] == pytest.approx(50.0)
+
+
+# From t = 0 the late start is worst (29.2 us against 23.8 us), and from each
+# start's own stimulus the early one is (13.8 us against 9.2 us).
+@pytest.mark.parametrize("names", [("startup_a", "startup_b"), ("startup_b", "startup_a")])
+def test_startup_counts_from_the_last_stimulus(simulate, post, names):
+    simulate(startup_deck(names[0], tau=3e-6, step=10e-6, bias_end=10e-6, ready="10u"),
+             name="a.sp")
+    simulate(startup_deck(names[1], tau=2e-6), name="b.sp")
+    result = post("startup", "--band", "5e-3", "--expect", "0.5")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["settle_us"] == pytest.approx(3.0 * math.log(100), abs=0.02)
+    assert f"{names[1]}: settled 9.2" in result.stdout
+
+
+def test_startup_steady_start_counts_from_zero(simulate, post):
+    simulate(startup_deck("startup_preset", step=0.0, ready="0",
+                          supply_end=None, bias_end=None))
+    result = post("startup", "--band", "5e-3", "--expect", "0.5")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["settle_us"] == pytest.approx(2.0 * math.log(100), abs=0.02)
+
+
+@pytest.mark.parametrize("options, words", [
+    ({"ready": None}, ("no vector ready",)),
+    ({"ready": "15u"}, ("20.000 us", "ready time 15.000 us")),
+    ({"ready": "25u"}, ("20.000 us", "ready time 25.000 us")),
+    ({"ready": "time"}, ("not one constant",)),
+    ({"ready": "200u"}, ("outside the record",)),
+    ({"supply_end": 30e-6}, ("30.000 us", "ready time 20.000 us")),
+])
+def test_startup_bad_ready_time_fails(simulate, post, options, words):
+    simulate(startup_deck("startup_good"), name="a.sp")
+    simulate(startup_deck("startup_bad", **options), name="b.sp")
+    assert_failed(post("startup", "--band", "5e-3", "--expect", "0.5"),
+                  "startup_bad.raw", *words)
+
+
+def test_startup_nan_ready_time_fails(simulate, post, tmp_path):
+    simulate(startup_deck("startup_bad"))
+    path = tmp_path / "startup_bad.raw"
+    data = bytearray(path.read_bytes())
+    data[-8:] = struct.pack("<d", math.nan)
+    path.write_bytes(bytes(data))
+    assert_failed(post("startup", "--band", "5e-3", "--expect", "0.5"),
+                  "startup_bad.raw", "ready", "not finite")
 
 
 def test_startup_pin_offset_outside_window_fails(simulate, post):
