@@ -1,0 +1,292 @@
+====================
+elbamp design review
+====================
+
+The plan of the channel was reviewed against the specification before any design work, by
+reading and hand calculation only, and its findings are DR1 to DR7. The channel as first built
+was then reviewed in the same way, from its netlists, operating points and sign-off raw files at
+every corner and at the crossings, with runs outside CI, and those findings are RV1 to RV8. Each
+finding is a failing case that the review could show. The status of the DR findings is from the
+schematic netlists of commit 75dddf9 with estimated wire loads, and each RV status that rests on
+a run names it in section 2.
+
+1 Findings
+==========
+
+The findings, with the severity, the fix now in the design, the test or run that covers each one
+and its status, are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 20 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - The buffer input pairs hand over inside the output swing, so the buffer gm halves over
+       part of every cycle and HD3 reaches about -65 dBc at slow_hot
+     - serious
+     - Constant-gm input stage, the tail of the pair turning off moved into the other pair, gm
+       within 10 % from 0.75 V to 2.25 V. Stability measured at 0 and +-150 mV at the pins
+     - ``make dr1`` (gm_in sweep at the five corners), the hd3 row at every corner, the three pm
+       rows at three DC points
+     - Met on the schematic. gm within 9.3 % at every corner (section 2.1), HD3 at most
+       -98.6 dBc, every pm row met. The hd3 run at 3.0 V and tt with the offset at 0 and 50 mV
+       is not made yet
+   * - DR2
+     - Opening only the wire from out to inn leaves the outer loops closed around the buffer, so
+       the margin read there means nothing
+     - serious
+     - The buffer loop is opened at the buffer output ahead of its split to inn, R2, the sense
+       divider and the load (elbamp_open), and the buffer alone is designed for 20 MHz and
+       65 deg at slow_hot on 50 pF
+     - stb_buffer bench and the pm_buffer row, both loads, three DC points, both sides
+     - Met on the schematic. pm_buffer at least 64.0 deg (fast_hot, 50 pF). The in-place
+       crossover at slow_hot is 14.8 MHz, below the plan's 20 MHz, because the Miller
+       capacitors were raised for the fast corners (failure note 3). The output stage idles at
+       0.85 mA at tt against the plan's 0.75 mA, with 1.0 mA for the whole buffer as planned,
+       from an operating point of one buffer in unity gain at 1.65 V (scratch deck, not kept)
+   * - DR3
+     - A model built from DC sweeps of the forward path reads about -55 dBc and misses the
+       Miller-current error that sets HD3 at 200 kHz
+     - serious
+     - Each nonlinearity is taken where it acts (Miller stages as gm(v) charging their
+       capacitor, the buffer input stage from a common-mode sweep) and the model first matches
+       a one-buffer transient
+     - The model bench, the model_agreement and hd3_model rows and the planted distortion fault
+     - Open. Covered when the model lands. Neither the model nor the fault is built
+   * - DR4
+     - At slow_cold with the mixer at vdd/2 + 0.3 V, or with both outputs high, the input pair
+       leaves its range and the channel can hold a wrong stable state
+     - serious
+     - Input pair in its own n-well tied to its common source, tail saturating near 0.14 V, the
+       CMFB steers 60 % of the first-stage load. Worst of three starts
+     - startup bench and row at every corner, and ``make dr4`` (slow_cold, mixer at
+       vdd/2 + 0.3 V, 100 ns ramp)
+     - Met on the schematic. Every start settles at every corner, and in the ``make dr4`` runs
+       (section 2.2)
+   * - DR5
+     - The kit's hv PMOS gives gm1 of at most 0.72 mS at 40 uA, not 0.8 mS
+     - minor
+     - Bandwidth and noise budgets restated per corner. The pair current is kept
+     - noise and bandwidth rows at every corner
+     - Met on the schematic. Noise at most 23.3 uVrms, bandwidth at least 3.12 MHz (slow_hot)
+   * - DR6
+     - The mixer's 1 kOhm source resistance was left out of the loop gain and offset lines, and
+       an ideal resistor moves the pin offset with the corner
+     - minor
+     - The bench source resistor is an rppd of the R1 unit's width. Every post script that reads
+       the pins fails the run outside 49.5 mV to 50.5 mV, and the hd3 run below 2.0 Vpp
+     - The post scripts of tran, ac, hd3 and startup, and their pytest cases
+     - Met. The pins carry 50.05 mV to 50.15 mV at every corner
+   * - DR7
+     - The loop gain used for HD3 was taken at the fundamental instead of the third harmonic
+     - minor
+     - HD3 budget restated at 600 kHz, and the numerical floor shown by the hd3 bench at one
+       tenth of the amplitude
+     - The hd3 row and the floor run
+     - The hd3 row is met. The floor run is not made yet
+   * - RV1
+     - On a machine with no Python packages installed, ``make sim`` stops because spicelib is
+       missing. Only ``.ci/run`` installed the packages, so the two commands of the README did
+       not set the project up
+     - serious for users
+     - ``make sim`` and ``make test`` build a virtual environment under ``build/`` from the
+       pinned ``requirements.txt``
+     - The README's commands run on a fresh machine with a bare Python and an empty HOME
+     - open
+   * - RV2
+     - The specification names ``doc/design_review.rst``, but the table was kept in Markdown
+       under another name
+     - minor
+     - The table is kept in reStructuredText under the specified name, and the README points
+       to it
+     - This file
+     - Fixed
+   * - RV3
+     - The stb post judged only the first unity crossing of each return ratio, so a loop whose
+       \|T\| rises above 1 again could hide a worse margin. The buffer loop on 10 pF at the cold
+       corners has 6.3 dB to 7.5 dB of gain margin near 180 MHz to 200 MHz, which layout
+       capacitance at gp and gn reduces
+     - minor
+     - The post judges every frequency where \|T\| passes through 1, either way, and a sweep
+       that ends with \|T\| above 1 fails. It prints the least gain margin of all files as
+       gm_db, a figure with no row, or a note where no phase crossing of -180 deg lies below
+       unity gain
+     - pytest cases with three unity crossings (worst first and worst last), with no phase
+       crossing and with a known gain margin, the stb runs of section 2.3, and the same runs
+       with the buffer extracted
+     - Every return ratio crosses unity once. gm_db at least 7.61 dB (slow_cold, 10 pF) with
+       the core extracted (section 2.3). The runs with the buffer extracted are open until the
+       buffer is drawn
+   * - RV4
+     - At tt, HD3 reads -120 dBc at one tenth of the amplitude but about the same at 1 Vpp as at
+       2 Vpp, and rises again towards 3 Vpp. A third-order term alone would move it 12 dB for
+       each doubling, so a piecewise mechanism (the buffer's pair handover or the class-AB
+       crossover) sets the figure near full scale, and a polynomial model would not reproduce it
+     - minor
+     - HD3 against amplitude at tt and slow_hot is recorded, with the mechanism named, before
+       the model is fitted
+     - The recorded sweep and the model's agreement at two amplitudes
+     - open
+   * - RV5
+     - MP7 and MP8 of the buffer have a Vsd of 0.14 V against a Vdsat of 0.20 V at fast_hot
+       (0.11 V at ff, 3.0 V and 85 C), because the MPC diode takes about 0.85 V of overdrive.
+       The buffer's open-loop DC gain falls from 101 dB at tt to 89 dB at ff and 85 C
+     - minor
+     - MPC is resized (W/L near 4, or less current) so that MP5 and MP6 share the headroom with
+       MP7 and MP8
+     - An operating-point check of the buffer at the fast hot corners and the crossings
+     - open
+   * - RV6
+     - The late start applied ibias 20 us into the run and settling was counted from t = 0, so
+       the worst start read 21.15 us while the channel settles in about 1.2 us. A start three
+       times slower would still have met the 50 us row
+     - minor, bench
+     - Each start is counted from the moment its last stimulus (supply or ibias) is complete.
+       The deck writes that moment into each raw file as the vector ready, and the post fails
+       the run where it is missing or disagrees with the recorded supply and ibias. The late
+       start's ibias rises over 1 us, ibias_delay (10 us) after the supply ramp ends, and the
+       run lasts 79 us past it
+     - The startup row, pytest cases in which counting from t = 0 and from the stimulus pick
+       different starts, and ``make dr4``
+     - Fixed. startup 0.91 us at tt, and 0.92 us in the ``make dr4`` run (section 2.2)
+   * - RV7
+     - A late-ibias start after a 1 ms supply ramp at ff, 3.6 V and -40 C stopped with
+       "timestep too small" at the ibias node in a deck outside the project, so that start was
+       unproven
+     - minor
+     - The startup bench holds its time step to 10 ns, which carries the run through a
+       relaxation oscillation of the channel between about 1.37 V and 1.48 V of supply at that
+       corner
+     - ``signoff sim signoff/elbamp.toml startup --corner fast_cold --at ramp=1m``
+       (section 2.4)
+     - Open. Every start settles, the late start 0.12 us after its ibias is complete, in a
+       direct ngspice run of the deck that this command writes (section 2.4). The command itself
+       stops at the bench's limit of 20 minutes, because the run takes 38.5 minutes
+   * - RV8
+     - The table lists the hd3 run at tt and 3.0 V, with the offset at 0 and at 50 mV, as
+       covering DR1, but that run was not made
+     - minor
+     - The run is made and recorded
+     - The recorded run
+     - open
+
+2 Runs
+======
+
+2.1 DR1, buffer input transconductance
+--------------------------------------
+
+``make dr1`` runs ``benches/buffer_gm.sp`` on one buffer in unity gain with 50 pF. The loop is
+closed for DC through an inductor, and gm is read from the open-loop gain at 1 MHz against the
+typical Miller capacitance, at 31 input levels from 0.75 V to 2.25 V. The deviation is the
+largest departure from the value at 1.5 V. The table gives the figures of the schematic run of
+commit 75dddf9.
+
+=========  ============  ==========  =============  =========
+Corner     gm at 1.5 V   Least gm    Greatest gm    Deviation
+=========  ============  ==========  =============  =========
+tt         0.494 mS      0.489 mS    0.527 mS       6.6 %
+slow_cold  0.538 mS      0.495 mS    0.569 mS       7.9 %
+slow_hot   0.393 mS      0.378 mS    0.404 mS       3.9 %
+fast_cold  0.681 mS      0.666 mS    0.724 mS       6.4 %
+fast_hot   0.480 mS      0.477 mS    0.524 mS       9.2 %
+=========  ============  ==========  =============  =========
+
+The plan's 1:3 tail move assumes square-law pairs. The pairs run near weak inversion here, where
+gm follows the tail current, so the moves are 1:1.4 into the NMOS tail and 1:2 into the PMOS
+tail (failure note 4). The largest deviation, at fast_hot, comes from the PMOS switch starting to
+act near 2.25 V at 3.6 V.
+
+2.2 DR4, start-up at the mixer common-mode crossing
+---------------------------------------------------
+
+``make dr4`` runs the startup bench at slow_cold (ss, 3.0 V, -40 C) with the mixer common mode
+at vdd/2 + 0.3 V and a 100 ns supply ramp. The first table gives each start of the schematic run
+of commit 75dddf9, in which settling was counted from the start of the run and ibias reached the
+late start 20 us after the supply, to within 5 mV of the final differential and common-mode
+output.
+
+=====================================  ==========  ===================  =========================  ==========
+Start                                  Settled at  Final (outp - outn)  Final output common mode   Pin offset
+=====================================  ==========  ===================  =========================  ==========
+100 ns supply ramp                     0.68 us     0.501 V              1.514 V                    50.11 mV
+outputs preset to vdd                  0.92 us     0.501 V              1.514 V                    50.11 mV
+ibias applied 20 us after the supply   21.15 us    0.501 V              1.514 V                    50.11 mV
+=====================================  ==========  ===================  =========================  ==========
+
+No start holds a wrong state. The same bench with the plan's 10 us ramp and the mixer at vdd/2
+is the startup row, met at every corner with at most 21.16 us in that run.
+
+The second table gives the same target after the RV6 repair, run on the extracted core of
+commit f2683d9 with the schematic bias, network and buffer, and with MPC of the buffer at 4/2 um
+from the RV5 repair. Each start is now counted from the moment its last stimulus is complete,
+and the late start's ibias rises from 10.1 us to 11.1 us.
+
+=====================================  ==============  =================  ===================  =========================  ==========
+Start                                  Last stimulus   Settled after it   Final (outp - outn)  Final output common mode   Pin offset
+=====================================  ==============  =================  ===================  =========================  ==========
+100 ns supply ramp                     0.1 us          0.562 us           0.501 V              1.510 V                    50.11 mV
+outputs preset to vdd                  0               0.923 us           0.501 V              1.510 V                    50.11 mV
+ibias applied 10 us after the ramp     11.1 us         0.127 us           0.501 V              1.510 V                    50.11 mV
+=====================================  ==============  =================  ===================  =========================  ==========
+
+No start holds a wrong state, and the row figure is 0.92 us. The startup row at tt, from the
+same circuits, reads 0.91 us (outputs preset), with 0.052 us for the 10 us ramp and 0.031 us for
+the late start.
+
+2.3 RV3, phase and gain margins on 10 pF
+----------------------------------------
+
+The stb benches were run on 10 pF, the load with the least gain margin, with the stb post that
+judges every unity crossing. The runs use the extracted core of commit f2683d9 with the
+schematic bias, network and buffer, and MPC of the buffer at 4/2 um. Each figure is the worst of
+the bench's three DC points and, for the buffer, of both sides. The table gives the figures.
+
+================  =========  =========  ==========  =========
+Bench             Corner     pm_deg     ugf_mhz     gm_db
+================  =========  =========  ==========  =========
+stb_differential  tt         78.11 deg  4.709 MHz   26.41 dB
+stb_common_mode   tt         65.87 deg  2.364 MHz   19.57 dB
+stb_buffer        tt         92.05 deg  20.35 MHz   9.96 dB
+stb_buffer        fast_cold  92.61 deg  31.09 MHz   7.67 dB
+stb_buffer        slow_cold  98.18 deg  22.20 MHz   7.61 dB
+================  =========  =========  ==========  =========
+
+Every return ratio crosses unity once. The least buffer gain margins lie at 189 MHz (slow_cold)
+and 220 MHz (fast_cold). Layout capacitance at gp and gn is not in these figures, because the
+buffer is not drawn yet.
+
+2.4 RV7, late-ibias start after a 1 ms supply ramp
+--------------------------------------------------
+
+The run at fast_cold (ff, 3.6 V, -40 C) with a 1 ms supply ramp was made on the extracted core
+of commit f2683d9 with the schematic bias, network and buffer, and MPC of the buffer at 4/2 um.
+``signoff sim signoff/elbamp.toml startup --corner fast_cold --at ramp=1m`` stops at the
+bench's 20-minute limit, so the deck that it writes was run directly with ngspice and the same
+start-up file, and its raw files were read by the startup post. The table gives each start.
+
+=====================================  ==============  =================  ===================  =========================  ==========
+Start                                  Last stimulus   Settled after it   Final (outp - outn)  Final output common mode   Pin offset
+=====================================  ==============  =================  ===================  =========================  ==========
+1 ms supply ramp                       1000 us         0.000 us           0.500 V              1.804 V                    50.05 mV
+outputs preset to vdd                  0               0.853 us           0.500 V              1.804 V                    50.05 mV
+ibias applied 10 us after the ramp     1011 us         0.120 us           0.500 V              1.804 V                    50.05 mV
+=====================================  ==============  =================  ===================  =========================  ==========
+
+While the supply of the ramp start passes from about 1.37 V to 1.48 V, the channel runs in a
+relaxation oscillation with a period near 4 us and 0.14 V to 0.65 V peak to peak at outp, and
+it stops before the supply reaches 1.5 V. The oscillation lies below the 3.0 V supply range of
+the channel. The same run with a 20 ns time step stops in it at 398 us with "timestep too
+small". ngspice then names the first node of its list that fails to converge, and the ibias pin
+of the ramp start is the first free node of the deck, so the ibias line is not the cause. Pin
+capacitance from 0.5 pF to 10 pF, a Norton source (10 MOhm and 1 pF, with 1 kOhm to the pin)
+and a 1 MOhm Thevenin source on that line stopped in the same way, while a 5 ns or 10 ns step,
+or a reltol of 1e-5, carried the run through. Those comparisons were made in scratch decks of
+one channel, at fixed supplies from 1.40 V to 1.48 V or on the 1 ms ramp, on the circuits of
+commit bf2fa58, and are not kept.

@@ -92,7 +92,7 @@ clone.
 Two runs of the design review are kept outside CI. `make dr1` sweeps the buffer's input
 transconductance over 0.75 V to 2.25 V of common mode at the five corners, and `make dr4` runs
 the startup bench at slow_cold with the mixer common mode at vdd/2 + 0.3 V and a 100 ns supply
-ramp. Their results are recorded in `doc/design_review.md`.
+ramp. Their results are recorded in `doc/design_review.rst`.
 
 ## 5 Files
 
