@@ -59,7 +59,7 @@ layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/elbamp_core_layout.png
 
 # channel at typical
-sim: netlists venv
+sim: netlists venv layout
 	$(RUN) signoff sim signoff/elbamp.toml tran --corner tt
 
 # the test command of the README
@@ -67,14 +67,77 @@ test: netlists venv layout
 	$(RUN) python3 -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do $(RUN) signoff run $$config || exit 1; done
 
-# review runs outside CI, recorded in doc/design_review.md
-dr1: netlists venv
+# review runs outside CI, recorded in doc/design_review.rst
+dr1: netlists venv layout
 	$(RUN) signoff sim signoff/elbamp.toml buffer_gm --out build/dr1 \
 	    --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
 
-dr4: netlists venv
+dr4: netlists venv layout
 	$(RUN) signoff sim signoff/elbamp.toml startup --corner slow_cold \
 	    --at ramp=100n --at cm_shift=0.3 --out build/dr4
+
+# ---------------------------------------------------------------------------
+# Review runs outside CI, recorded in doc/crossings.md
+# ---------------------------------------------------------------------------
+
+.PHONY: hd3-sweep crossings
+
+REVIEW     = $(RUN) signoff sim review/crossings.toml -j $(JOBS)
+JOBS       = 3
+comma      = ,
+CORNERS    = tt,slow_cold,slow_hot,fast_cold,fast_hot
+PASSIVES   = fast_hot_wcs,fast_cold_wcs,slow_hot_bcs,slow_cold_bcs
+HD3_VPEAK  = 6.68m,16.7m,26.7m,33.4m,43.4m,53.5m,68.5m,80.2m,90.2m,100.2m
+BLOCKS     = tran stb_differential stb_common_mode stb_buffer buffer_gm
+WITH_MIXER = tran stb_differential stb_common_mode stb_buffer
+
+# HD3 against amplitude at the channel and OTA outputs, the buffer gm that
+# explains it, and the hd3 run at 3.0 V with and without the input offset
+hd3-sweep: netlists venv layout
+	$(REVIEW) hd3_sweep --corner tt,slow_hot --at vpeak=$(HD3_VPEAK) --out build/hd3_sweep/channel
+	$(REVIEW) hd3_ota --corner tt,slow_hot --at vpeak=$(HD3_VPEAK) --out build/hd3_sweep/ota
+	$(REVIEW) buffer_gm --corner tt,slow_hot --out build/hd3_sweep/buffer_gm
+	$(RUN) PYTHONPATH=. python3 review/hd3_mechanism.py build/hd3_sweep
+	$(REVIEW) hd3 --corner tt --at vdd=3.0 --out build/hd3_sweep/offset_50mv
+	$(REVIEW) hd3_zero_offset --corner tt --at vdd=3.0 --at voff=0 --out build/hd3_sweep/offset_0
+
+# $(call crossing,NAME,OPTIONS,BENCHES) runs each bench into its own folder.
+# A failed run is listed and the others still run, so that every crossing
+# is recorded, and the target fails at the end.
+define crossing
+	@mkdir -p build/crossings/$(1)
+	@for bench in $(3); do \
+	    options="$(2)"; \
+	    case $$bench in stb_*) options="$$options --at cload=10p$(comma)50p";; esac; \
+	    echo "crossing $(1): signoff sim review/crossings.toml $$bench $$options"; \
+	    $(REVIEW) $$bench $$options --out build/crossings/$(1)/$$bench \
+	        > build/crossings/$(1)/$$bench.log 2>&1 \
+	        || echo "$(1) $$bench" >> build/crossings/failed; \
+	    grep -v '^buffer_gm .*vcm' build/crossings/$(1)/$$bench.log | tail -n 25; \
+	done
+endef
+
+# The startup runs come last, because they are the longest.
+crossings: netlists venv layout
+	@mkdir -p build/crossings
+	@rm -f build/crossings/failed
+	$(call crossing,corners,--corner $(CORNERS) --schematic,buffer_op)
+	$(call crossing,ff_3v0_85c,--corner fast_hot --at vdd=3.0 --schematic,buffer_op)
+	$(call crossing,ss_3v6_m40c,--corner slow_cold --at vdd=3.6 --schematic,buffer_op)
+	$(call crossing,ff_3v0_85c,--corner fast_hot --at vdd=3.0,$(BLOCKS))
+	$(call crossing,ss_3v6_m40c,--corner slow_cold --at vdd=3.6,$(BLOCKS))
+	$(call crossing,tt_3v0,--corner tt --at vdd=3.0,$(BLOCKS))
+	$(call crossing,passives,--corner $(PASSIVES),$(BLOCKS))
+	$(call crossing,cm_shift,--corner slow_cold --at cm_shift=0.3$(comma)-0.3,$(WITH_MIXER))
+	$(call crossing,ibias,--corner $(CORNERS) --at ibias=8u$(comma)12u,$(BLOCKS))
+	$(call crossing,ff_3v0_85c,--corner fast_hot --at vdd=3.0,startup)
+	$(call crossing,ss_3v6_m40c,--corner slow_cold --at vdd=3.6,startup)
+	$(call crossing,tt_3v0,--corner tt --at vdd=3.0,startup)
+	$(call crossing,passives,--corner $(PASSIVES),startup)
+	$(call crossing,cm_shift,--corner slow_cold --at cm_shift=0.3$(comma)-0.3,startup)
+	$(call crossing,ibias,--corner $(CORNERS) --at ibias=8u$(comma)12u,startup)
+	$(call crossing,late_ibias_1ms,--corner fast_cold --at ramp=1m,startup_slow_ramp)
+	@if [ -s build/crossings/failed ]; then echo "failed runs:"; cat build/crossings/failed; exit 1; fi
 
 clean:
 	rm -rf build
