@@ -35,8 +35,8 @@ and its status, are listed in the table below.
      - ``make dr1`` (gm_in sweep at the five corners), the hd3 row at every corner, the three pm
        rows at three DC points
      - Met on the schematic. gm within 9.3 % at every corner (section 2.1), HD3 at most
-       -98.6 dBc, every pm row met. The hd3 run at 3.0 V and tt with the offset at 0 and 50 mV
-       is not made yet
+       -98.6 dBc, every pm row met. The hd3 run at 3.0 V and tt reads -95.7 dBc with the
+       offset and -98.0 dBc without it (RV8, crossings record, section 3)
    * - DR2
      - Opening only the wire from out to inn leaves the outer loops closed around the buffer, so
        the margin read there means nothing
@@ -89,7 +89,9 @@ and its status, are listed in the table below.
      - HD3 budget restated at 600 kHz, and the numerical floor shown by the hd3 bench at one
        tenth of the amplitude
      - The hd3 row and the floor run
-     - The hd3 row is met. The floor run is not made yet
+     - The hd3 row is met. The floor run at 0.2 Vpp reads -134.7 dBc at tt and falls by more
+       than a cubic law below 0.8 Vpp, so the bench's floor lies below that (crossings record,
+       section 2)
    * - RV1
      - On a machine with no Python packages installed, ``make sim`` stops because spicelib is
        missing. Only ``.ci/run`` installed the packages, so the two commands of the README did
@@ -98,7 +100,8 @@ and its status, are listed in the table below.
      - ``make sim`` and ``make test`` build a virtual environment under ``build/`` from the
        pinned ``requirements.txt``
      - The README's commands run on a fresh machine with a bare Python and an empty HOME
-     - open
+     - Fixed. ``.ci/run`` installs only Debian packages and runs ``make netlists venv`` and
+       ``make test`` in a fresh clone with an empty HOME
    * - RV2
      - The specification names ``doc/design_review.rst``, but the table was kept in Markdown
        under another name
@@ -121,8 +124,9 @@ and its status, are listed in the table below.
        crossing and with a known gain margin, the stb runs of section 2.3, and the same runs
        with the buffer extracted
      - Every return ratio crosses unity once. gm_db at least 7.61 dB (slow_cold, 10 pF) with
-       the core extracted (section 2.3). The runs with the buffer extracted are open until the
-       buffer is drawn
+       the core extracted (section 2.3), and 5.5 dB at ff, 3.6 V, -40 C with wcs passives on
+       10 pF among the crossings (crossings record, section 4). The runs with the buffer
+       extracted are open until the buffer is drawn
    * - RV4
      - At tt, HD3 reads -120 dBc at one tenth of the amplitude but about the same at 1 Vpp as at
        2 Vpp, and rises again towards 3 Vpp. A third-order term alone would move it 12 dB for
@@ -132,7 +136,12 @@ and its status, are listed in the table below.
      - HD3 against amplitude at tt and slow_hot is recorded, with the mechanism named, before
        the model is fitted
      - The recorded sweep and the model's agreement at two amplitudes
-     - open
+     - Fixed. HD3 near full scale is set by the buffers' input-pair handover: each buffer's
+       error is its Miller current over an input gm that rises by up to 7 % at the pair
+       handover, so its harmonics follow where the swing ends against the gm peaks. Below
+       2 Vpp the channel HD3 equals the error read at the OTA outputs times one loop factor
+       within 1.6 dB (``make hd3-sweep``, crossings record, section 2). A smaller smooth
+       remainder comes from the core and was not isolated
    * - RV5
      - MP7 and MP8 of the buffer have a Vsd of 0.14 V against a Vdsat of 0.20 V at fast_hot
        (0.11 V at ff, 3.0 V and 85 C), because the MPC diode takes about 0.85 V of overdrive.
@@ -141,7 +150,10 @@ and its status, are listed in the table below.
      - MPC is resized (W/L near 4, or less current) so that MP5 and MP6 share the headroom with
        MP7 and MP8
      - An operating-point check of the buffer at the fast hot corners and the crossings
-     - open
+     - Fixed. MPC is 4/2 um. Vsd - Vdsat of MP7 and MP8 is at least 0.094 V (ff, 3.0 V,
+       85 C) and of MP5 and MP6 at least 0.127 V (slow_cold), and the open-loop gain is at
+       least 99.9 dB. No row is lost, and HD3 at slow_hot moves from -98.5 dBc to -92.6 dBc
+       (crossings record, section 1)
    * - RV6
      - The late start applied ibias 20 us into the run and settling was counted from t = 0, so
        the worst start read 21.15 us while the channel settles in about 1.2 us. A start three
@@ -163,18 +175,20 @@ and its status, are listed in the table below.
      - The startup bench holds its time step to 10 ns, which carries the run through a
        relaxation oscillation of the channel between about 1.37 V and 1.48 V of supply at that
        corner
-     - ``signoff sim signoff/elbamp.toml startup --corner fast_cold --at ramp=1m``
-       (section 2.4)
-     - Open. Every start settles, the late start 0.12 us after its ibias is complete, in a
-       direct ngspice run of the deck that this command writes (section 2.4). The command itself
-       stops at the bench's limit of 20 minutes, because the run takes 38.5 minutes
+     - The run ``late_ibias_1ms`` of ``make crossings``, with the bench entry
+       ``startup_slow_ramp`` of the review configuration (sections 2.4 and the crossings record,
+       section 4)
+     - Fixed. Every start settles, the late start 0.12 us after its ibias is complete. The run
+       takes about 31 minutes, longer than the sign-off entry's 20-minute limit, so the review
+       configuration gives the same deck a limit of 90 minutes
    * - RV8
      - The table lists the hd3 run at tt and 3.0 V, with the offset at 0 and at 50 mV, as
        covering DR1, but that run was not made
      - minor
      - The run is made and recorded
      - The recorded run
-     - open
+     - Fixed. At tt and 3.0 V, HD3 is -95.7 dBc with 50 mV of offset and -98.0 dBc without it
+       (crossings record, section 3)
 
 2 Runs
 ======

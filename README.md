@@ -42,36 +42,71 @@ this order.
 | outp, outn | output | 2 Vpp differential plus 0.5 V differential DC, common mode vdd/2, 10 pF to 50 pF each |
 | ibias | input | 10 uA reference current, sunk into the cell |
 
-## 3 Results
+## 3 Layout
+
+The OTA and CMFB core, `elbamp_core`, is drawn in Magic by `layout/elbamp_core.tcl` from the
+kit's device generators, and is 224 um by 139 um (31069 um2). The bias cell, the buffers and the
+feedback network are not drawn yet and are simulated as schematics with estimated wire loads, and
+the routes between the blocks carry estimated loads in `spice/elbamp.spice`.
+
+![elbamp_core layout](doc/elbamp_core_layout.png)
+
+The floorplan is symmetric about the axis of the input pair. The parts are placed as below, from
+the top of the cell.
+
+| Part | Placement |
+|---|---|
+| PMOS current sources | two rows in the vdd well, MP2p halves on the left and MP2n halves on the right, MPtail split in two at the centre, MPtails, MPtailr, MPref and MPfix in between |
+| CMFB error pair | MPsense and MPref, each in its own well tied to its source, either side of the axis |
+| Input pair | two rows of four units of 10 fingers of 10 um, A B B A over B A A B, dummies at both ends, in one well tied to the tail, with the drain straps swapped between the rows |
+| First-stage loads | ten units interdigitated as Cp Fp Cn Cp Fn, Fp Cn Cp Fn Cn, mirror-symmetric |
+| Second-stage NMOS | MN2p on the left and MN2n on the right, the MNsense, MNfix and MNref diodes between them |
+| Resistor bank | ten straight rppd rows with `bar 0`: RSp and RSn in adjacent rows, RRtop, RRbot and RDeg |
+| Sides | CCp and CCn (41 um by 41 um) with RZp and RZn below them, and CSp and CSn beside the bank |
+
+In `signoff run signoff/elbamp_core.toml` on commit f2683d9 the core has zero DRC errors, matches
+its schematic in LVS, and extracts 1713 fF of wiring capacitance. The same run holds the core's
+own row (the transient gain at 100 kHz, bias, buffers and network as schematics) at the five
+corners, with 19.993 dB to 19.997 dB, and ends SIGNOFF PASS with its planted layout fault caught.
+
+## 4 Results
 
 The table gives each row of the specification with its limit, the figure at tt and the worst
 figure over the five corners (tt at 3.3 V and 27 C, slow_cold and slow_hot at ss, 3.0 V, -40 C
-and 85 C, fast_cold and fast_hot at ff, 3.6 V, -40 C and 85 C). Every figure is from the
-schematic netlists, with estimated wire loads, in one run of `signoff run signoff/elbamp.toml` on
-the circuits of commit 75dddf9. No block is drawn yet, so no figure comes from an extracted
-layout, and the model rows have no figure because the model is not built.
+and 85 C, fast_cold and fast_hot at ff, 3.6 V, -40 C and 85 C). Every figure comes from one run
+of `signoff run signoff/elbamp.toml` on the circuits of commit 137a803, in which the core is its
+extracted layout with capacitance only and the bias, buffers and network are schematics with
+estimated wire loads. signoff labels such a row "met on the schematic" because not every block is
+extracted. The offset row, which the specification gives on the schematic, is run with the
+extracted core too. The model rows have no figure because the model is not built.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
 | function_typical, transient gain at 100 kHz | 19.6 dB to 20.4 dB | 19.995 dB | 19.995 dB | tt |
 | function, transient gain at 100 kHz | 19.6 dB to 20.4 dB | 19.995 dB | 19.993 dB | slow_hot |
-| startup, worst of three starts | at most 50 us | 21.15 us | 21.16 us | fast_hot |
+| startup, worst of three starts | at most 50 us | 0.91 us | 0.97 us | slow_hot |
 | gain at 100 kHz | 19.6 dB to 20.4 dB | 19.995 dB | 19.993 dB | slow_hot |
-| bandwidth, -3 dB, 50 pF | at least 2 MHz | 4.07 MHz | 3.12 MHz | slow_hot |
-| hd3, 200 kHz, 2 Vpp, 50 mV offset | at most -66 dBc | -104.1 dBc | -98.6 dBc | slow_hot |
-| noise, 10 kHz to 2 MHz at 85 C | at most 35 uVrms | 22.5 uVrms | 23.3 uVrms | ss |
-| pm_differential, 10 pF and 50 pF | at least 55 deg | 77.3 deg | 75.0 deg | fast_hot, 50 pF |
-| pm_common_mode, 10 pF and 50 pF | at least 50 deg | 66.4 deg | 61.0 deg | fast_hot, 50 pF |
-| pm_buffer, 10 pF and 50 pF | at least 50 deg | 69.7 deg | 64.0 deg | fast_hot, 50 pF |
-| offset_sigma, 30 fixed seeds | at most 2 mV | 0.47 mV | | tt only |
-| power at 3.3 V, 27 C | at most 15 mW | 8.68 mW | | tt only |
-| hd3_typical (stretch) | at most -72 dBc | -104.1 dBc | | tt only |
+| bandwidth, -3 dB, 50 pF | at least 2 MHz | 4.06 MHz | 3.09 MHz | slow_hot |
+| hd3, 200 kHz, 2 Vpp, 50 mV offset | at most -66 dBc | -106.4 dBc | -92.6 dBc | slow_hot |
+| noise, 10 kHz to 2 MHz at 85 C | at most 35 uVrms | 22.3 uVrms | 23.1 uVrms | ss |
+| pm_differential, 10 pF and 50 pF | at least 55 deg | 77.4 deg | 75.2 deg | fast_hot, 50 pF |
+| pm_common_mode, 10 pF and 50 pF | at least 50 deg | 65.7 deg | 60.5 deg | fast_hot, 50 pF |
+| pm_buffer, 10 pF and 50 pF | at least 50 deg | 70.0 deg | 65.2 deg | fast_hot, 50 pF |
+| offset_sigma, 30 fixed seeds | at most 2 mV | 0.45 mV | | tt only |
+| power at 3.3 V, 27 C | at most 15 mW | 8.59 mW | | tt only |
+| hd3_typical (stretch) | at most -72 dBc | -106.4 dBc | | tt only |
 | model_agreement, hd3_model, dynamic_range (stretch) | 2 dB, -66 dBc, 70 dB | not measured | | model not built |
 
-The startup figure is the time from the start of the run, and its worst start is the one with
-ibias applied 20 us after the supply. The open items stand in `signoff/pending`.
+Each start of the startup bench is counted from the moment its last stimulus (supply or ibias) is
+complete. The stb benches judge every unity crossing of each return ratio and print the gain
+margin as well, which is at least 7.6 dB for the buffer loop on 10 pF at slow_cold. The same run
+catches the planted compensation fault through pm_buffer. It ends SIGNOFF OPEN, with the model
+rows and the parts not yet built in `signoff/pending`.
 
-## 4 Running
+HD3 against amplitude, HD3 at 3.0 V with and without the input offset, the buffer's cascode
+margins and the crossings of the specification's ranges are recorded in `doc/crossings.md`.
+
+## 5 Running
 
 Two commands serve the design. The first runs the channel's transient bench at typical and prints
 its figures, and the second is the test command, which runs the pytest cases of the measurement
@@ -82,19 +117,27 @@ make sim
 make test
 ```
 
-The project needs `signoff`, the sign-off command of this project's machines, with ngspice 45,
-xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`. The Python package `elbamp` reads the ngspice raw files with spicelib and
-needs numpy and scipy. `.ci/run` installs these packages and runs the test command in a fresh
-clone.
+Both commands first make a Python virtual environment in `build/venv` from the pinned
+`requirements.txt` (spicelib, numpy, scipy, pytest and what they need), so the machine needs only
+a Python 3 with its venv module, and they run every Python step in it. `make test` also draws the
+core (`make layout`), which needs Magic and KLayout's Python module (`$PYTHON_EXE`). The project
+needs `signoff`, the sign-off command of this project's machines, with ngspice 45, xschem and the
+IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `.ci/run`
+installs the Debian packages and runs the test command in a fresh clone.
 
-Two runs of the design review are kept outside CI. `make dr1` sweeps the buffer's input
-transconductance over 0.75 V to 2.25 V of common mode at the five corners, and `make dr4` runs
-the startup bench at slow_cold with the mixer common mode at vdd/2 + 0.3 V and a 100 ns supply
-ramp. Their results are recorded in `doc/design_review.rst`.
+The runs below are kept outside CI, and their results are recorded in `doc/design_review.rst` and
+`doc/crossings.md`.
 
-## 5 Files
+| Target | Run |
+|---|---|
+| `make dr1` | buffer input transconductance over 0.75 V to 2.25 V of common mode at the five corners |
+| `make dr4` | startup at slow_cold with the mixer at vdd/2 + 0.3 V and a 100 ns supply ramp |
+| `make hd3-sweep` | HD3 against amplitude at tt and slow_hot, and HD3 at 3.0 V with and without the input offset |
+| `make crossings` | the shortest bench of each block at the crossings of supply, temperature, process, passives, mixer common mode and ibias |
+| `make layout-png` | the picture of the core layout in `doc/` |
+
+## 6 Files
 
 The files of the project are laid out as below.
 
@@ -102,8 +145,10 @@ The files of the project are laid out as below.
 |---|---|
 | `xschem/` | leaf schematics and symbols: elbamp_bias, elbamp_ota, elbamp_cmfb, elbamp_core, elbamp_buffer, elbamp_network |
 | `spice/` | the top level `elbamp` and `elbamp_open`, the channel with its loops brought out for the stability benches |
+| `layout/` | the Magic script of the core, the EXTBlock step for its GDS and the picture script |
 | `benches/` | ngspice decks, one figure each, and the mixer source |
-| `elbamp/` | measurement package (gain, bandwidth, HD3, phase margin, settling) and the post-script entry point |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
-| `signoff/` | the locked specification table, its corners, the configuration and the pending list |
-| `doc/` | the design review table and the notes on design failures |
+| `elbamp/` | measurement package (gain, bandwidth, HD3, phase and gain margin, settling) and the post-script entry point |
+| `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the locked specification tables, the corners, the two configurations and the pending list |
+| `review/` | the configuration of the runs outside CI, with the crossed corners, and the HD3 analysis script |
+| `doc/` | the design review table, the crossings record, the notes on design failures and the layout picture |

@@ -64,3 +64,41 @@ transient fallback, after gmin stepping failed at the bench's tolerances (reltol
 their nodes nearly open. The fix adds a 1 TOhm shunt to every node of the hd3 bench
 (`rshunt=1e12`), after which gmin stepping converges. The buffer_gm bench carries the same shunt
 for the same reason at 0.85 V to 0.9 V of input at slow_cold.
+
+## 7 Core layout, DRC and LVS of the first drawings
+
+The first drawings of elbamp_core (`make layout`, then `signoff run signoff/elbamp_core.toml
+--only drc,lvs`) had 16 M2.b errors, where the kit's transistors with their gates joined on
+metal2 bring full-height source and drain strips within 0.15 um of the gate bar. The script now
+draws those strips at 90 % of the finger height. A metal3 wire that ended on a via2 at a resistor
+head broke M3.c1, so the wire runs 0.35 um past the via. After the head vias of the resistor bank
+were moved, LVS found 6 rppd in the layout against 7 in the schematic, because vref had lost its
+via and two units merged into one series chain. vref is now tapped on the left head of RRbot.
+Every later run of that configuration is DRC clean with an LVS match.
+
+## 8 Buffer cascodes out of saturation at the fast hot corners
+
+The review of the landed channel found MP7 and MP8 of the buffer with 0.14 V of Vsd against
+0.20 V of Vdsat at fast_hot. The diode MPC (2/2 um) that biases the cascodes took 1.52 V of Vsg at
+tt, so the mirror MP5 and MP6 had most of the headroom and the cascodes too little. At 4/2 um
+(`benches/buffer_op.sp`, crossings record section 1) every margin is at least 0.094 V and the
+open-loop gain at least 99.9 dB. vcp also biases the P switch of the input stage, which now acts
+about 0.24 V higher, and HD3 at slow_hot moved from -98.5 dBc to -92.6 dBc, within the -66 dBc
+row.
+
+## 9 Slow supply ramp stopped at fast_cold
+
+A late-ibias start after a 1 ms supply ramp at fast_cold stopped with "timestep too small" about
+400 us into the run, in the ramp start as well as the late one. Between about 1.37 V and 1.48 V of
+supply the channel runs a relaxation oscillation with a period near 4 us, and a 20 ns step fails
+on one of its edges. ngspice names the first unconverged node of its list, which is an ibias pin,
+so the ibias line looked guilty, but 0.5 pF to 10 pF on it and Norton or Thevenin sources failed
+the same way. The startup bench now holds its step to 10 ns, and every start completes. The
+oscillation lies below the 3.0 V supply range and stops before the supply reaches 1.5 V.
+
+## 10 Current of a PWL source read as zero
+
+The startup deck first read the ibias source's current as `@ibias_late[c]`, which ngspice 45
+gives as 0 for a PWL current source, so the post saw no ibias step. It reads
+`@ibias_late[current]` now, and the post fails a run whose written moment of the last stimulus
+disagrees with the recorded supply and ibias.
