@@ -26,11 +26,15 @@ HARMONICS         = (1, 2, 3, 5)
 # Shared checks
 # ---------------------------------------------------------------------------
 
-def check_offset(offset_mv):
-    if not OFFSET_MIN_MV <= offset_mv <= OFFSET_MAX_MV:
+def check_offset(offset_mv, expected_mv=None):
+    """Fail outside the pin-offset window, moved to expected_mv if given."""
+    low, high = OFFSET_MIN_MV, OFFSET_MAX_MV
+    if expected_mv is not None:
+        half_window = (OFFSET_MAX_MV - OFFSET_MIN_MV) / 2.0
+        low, high = expected_mv - half_window, expected_mv + half_window
+    if not low <= offset_mv <= high:
         raise MeasureError(
-            f"pin offset {offset_mv:.3f} mV lies outside "
-            f"{OFFSET_MIN_MV} mV to {OFFSET_MAX_MV} mV")
+            f"pin offset {offset_mv:.3f} mV lies outside {low:g} mV to {high:g} mV")
 
 
 def read_transient(path, names):
@@ -98,14 +102,7 @@ def bench_hd3(args, folder, note):
     if figures["out_vpp"] < args.min_vpp:
         raise MeasureError(
             f"output swing {figures['out_vpp']:.4f} Vpp is below {args.min_vpp} Vpp")
-
-    # the window keeps its width and moves with --offset-mv
-    half_window = (OFFSET_MAX_MV - OFFSET_MIN_MV) / 2.0
-    low, high = args.offset_mv - half_window, args.offset_mv + half_window
-    if not low <= figures["pin_offset_mv"] <= high:
-        raise MeasureError(
-            f"pin offset {figures['pin_offset_mv']:.3f} mV lies outside "
-            f"{low:g} mV to {high:g} mV")
+    check_offset(figures["pin_offset_mv"], args.offset_mv)
     return figures
 
 

@@ -4,30 +4,7 @@
 
 import pytest
 
-
-def assert_failed(result, *words):
-    assert result.returncode != 0, result.stdout
-    assert not result.figures, result.stdout
-    for word in words:
-        assert word in result.stderr, result.stderr
-
-
-def tone_deck(amplitude, offset, hd3_dbc=-80.0):
-    third = amplitude * 10 ** (hd3_dbc / 20)
-    return f"""hd3 bench stand-in
-vpin in 0 dc {offset} sin({offset} 0.01 200k)
-vfirst a 0 sin(0 {amplitude} 200k 0 0 15)
-vthird out a sin(0 {third:.9e} 600k 0 0 30)
-rload out 0 1k
-.control
-tran 5n 50u 0 5n
-linearize
-let vout = v(out)
-let vin = v(in)
-write hd3.raw vout vin
-.endc
-.end
-"""
+from test_post import assert_failed, hd3_deck
 
 
 # ---------------------------------------------------------------------------
@@ -42,7 +19,7 @@ write hd3.raw vout vin
     (1.2,   0.0,    False, ("pin offset",)),
 ])
 def test_defaults(simulate, post, amplitude, offset, passes, words):
-    simulate(tone_deck(amplitude, offset))
+    simulate(hd3_deck(amplitude=amplitude, offset=offset))
     result = post("hd3", "--frequency", "200e3")
     if passes:
         assert result.returncode == 0, result.stderr
@@ -57,7 +34,7 @@ def test_defaults(simulate, post, amplitude, offset, passes, words):
 
 @pytest.mark.parametrize("amplitude, passes", [(0.11, True), (0.09, False)])
 def test_min_vpp(simulate, post, amplitude, passes):
-    simulate(tone_deck(amplitude, 0.05, hd3_dbc=-90.0))
+    simulate(hd3_deck(amplitude=amplitude, offset=0.05, hd3_dbc=-90.0))
     result = post("hd3", "--frequency", "200e3", "--min-vpp", "0.2")
     if passes:
         assert result.returncode == 0, result.stderr
@@ -68,7 +45,7 @@ def test_min_vpp(simulate, post, amplitude, passes):
 
 
 def test_min_vpp_above_swing_fails(simulate, post):
-    simulate(tone_deck(1.2, 0.05))
+    simulate(hd3_deck(amplitude=1.2, offset=0.05))
     assert_failed(post("hd3", "--frequency", "200e3", "--min-vpp", "3"),
                   "swing", "2.4000", "3.0 Vpp")
 
@@ -81,7 +58,7 @@ def test_min_vpp_above_swing_fails(simulate, post):
     (-0.6, False), (-0.4, True), (0.0, True), (0.4, True), (0.6, False),
 ])
 def test_offset_zero(simulate, post, offset_mv, passes):
-    simulate(tone_deck(1.2, offset_mv / 1e3))
+    simulate(hd3_deck(amplitude=1.2, offset=offset_mv / 1e3))
     result = post("hd3", "--frequency", "200e3", "--offset-mv", "0")
     if passes:
         assert result.returncode == 0, result.stderr
@@ -91,13 +68,13 @@ def test_offset_zero(simulate, post, offset_mv, passes):
 
 
 def test_offset_fifty_fails_at_zero(simulate, post):
-    simulate(tone_deck(1.2, 0.05))
+    simulate(hd3_deck(amplitude=1.2, offset=0.05))
     assert_failed(post("hd3", "--frequency", "200e3", "--offset-mv", "0"),
                   "pin offset", "50.000 mV")
 
 
 def test_both_options(simulate, post):
-    simulate(tone_deck(0.5, 0.0, hd3_dbc=-70.0))
+    simulate(hd3_deck(amplitude=0.5, offset=0.0, hd3_dbc=-70.0))
     result = post("hd3", "--frequency", "200e3", "--min-vpp", "0.9", "--offset-mv", "0")
     assert result.returncode == 0, result.stderr
     assert result.figures["out_vpp"] == pytest.approx(1.0, rel=1e-3)
@@ -116,7 +93,7 @@ def test_both_options(simulate, post):
     ("--offset-mv", "fifty"),
 ])
 def test_bad_option_value(simulate, post, option, value):
-    simulate(tone_deck(1.2, 0.05))
+    simulate(hd3_deck(amplitude=1.2, offset=0.05))
     result = post("hd3", "--frequency", "200e3", option, value)
     assert result.returncode == 2
     assert option in result.stderr
