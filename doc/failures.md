@@ -94,7 +94,10 @@ supply the channel runs a relaxation oscillation with a period near 4 us, and a 
 on one of its edges. ngspice names the first unconverged node of its list, which is an ibias pin,
 so the ibias line looked guilty, but 0.5 pF to 10 pF on it and Norton or Thevenin sources failed
 the same way. The startup bench now holds its step to 10 ns, and every start completes. The
-oscillation lies below the 3.0 V supply range and stops before the supply reaches 1.5 V.
+oscillation lies below the 3.0 V supply range and stops before the supply reaches 1.5 V. With
+that step the 1 ms run takes about 31 minutes, so `signoff sim` stopped it at the startup bench's
+20-minute limit, and the review configuration runs the same deck as `startup_slow_ramp` with a
+limit of 90 minutes (`make crossings`).
 
 ## 10 Current of a PWL source read as zero
 
