@@ -141,3 +141,28 @@ crossings: netlists venv layout
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ---------------------------------------------------------------------------
+
+.PHONY: plots
+
+PLOTS     = build/plots
+MODEL     = $(PLOTS)/model
+DATASHEET = $(RUN) signoff sim review/datasheet.toml -j $(JOBS)
+HD3_FSIG  = 40k,100k,200k,400k,700k,1Meg
+
+# HD3 against amplitude is read from the runs of make hd3-sweep, which this
+# target does not repeat. The model's sweep bench writes its two CSV files
+# into its own run folder at tt.
+plots: netlists venv layout
+	$(DATASHEET) ac --corner $(CORNERS) --out $(PLOTS)/ac
+	$(DATASHEET) noise --corner tt --at temp=27,85 --out $(PLOTS)/noise
+	$(DATASHEET) stb_differential stb_common_mode stb_buffer --corner tt \
+	    --at cload=10p,50p --out $(PLOTS)/stb
+	$(DATASHEET) step --corner tt --out $(PLOTS)/step
+	$(DATASHEET) hd3_frequency --corner tt --at fsig=$(HD3_FSIG) --out $(PLOTS)/hd3_frequency
+	$(DATASHEET) model_sweep --corner tt --out $(MODEL)
+	$(RUN) PYTHONPATH=. python3 doc/plots.py --runs $(PLOTS) --sweep build/hd3_sweep/channel \
+	    --model $(MODEL)/spec/model_sweep/tt --out doc/plots

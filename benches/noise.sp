@@ -25,6 +25,7 @@ Cn    outn  0     50p
 
 .control
 noise v(outp,outn) vsp dec 40 10k 2Meg
+write noise.raw noise1.inoise_spectrum
 setplot noise2
 let vn_uvrms = inoise_total * 1e6
 print vn_uvrms

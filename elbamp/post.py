@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -20,6 +21,14 @@ SWING_MIN_VPP     = 2.0
 COMMON_MODE_LIMIT = 0.1    # V from vdd/2
 AMPLITUDE_LIMIT   = 0.2    # share of the expected output
 HARMONICS         = (1, 2, 3, 5)
+STEP_SHARES       = (0.1, 0.9)
+SETTLE_SHARE      = 0.01
+LEVEL_TAIL        = 0.05   # share of each level averaged for its value
+RUN_DECK          = "run.sp"
+SPICE_NUMBER      = re.compile(
+    r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.I)
+SPICE_SCALE       = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+                     "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 # ---------------------------------------------------------------------------
@@ -35,6 +44,31 @@ def check_offset(offset_mv, expected_mv=None):
     if not low <= offset_mv <= high:
         raise MeasureError(
             f"pin offset {offset_mv:.3f} mV lies outside {low:g} mV to {high:g} mV")
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise MeasureError(f"{text} is not a plain SPICE number")
+    scale = SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
+    return float(match.group(1)) * scale
+
+
+def deck_parameter(path, name):
+    """Value of the last .param assignment of name in a deck, as ngspice takes it."""
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing from {path.parent}")
+    assignment = re.compile(rf"(?:^|\s){re.escape(name)}\s*=\s*(\S+)", re.I)
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.lower().startswith(".param"):
+            found += assignment.findall(line[len(".param"):])
+    if not found:
+        raise MeasureError(f"{path.name} sets no .param {name}")
+    try:
+        return spice_number(found[-1])
+    except MeasureError as error:
+        raise MeasureError(f"{path.name}: .param {name}: {error}") from None
 
 
 def read_transient(path, names):
@@ -85,9 +119,17 @@ def bench_ac(args, folder, note):
 
 
 def bench_hd3(args, folder, note):
+    frequency = args.frequency
+    if frequency is None:
+        frequency = deck_parameter(folder / RUN_DECK, args.frequency_param)
+        if not math.isfinite(frequency) or frequency <= 0.0:
+            raise MeasureError(
+                f".param {args.frequency_param} in {RUN_DECK} is not a positive frequency")
+        note(f"tone {frequency:g} Hz from .param {args.frequency_param} in {RUN_DECK}")
+
     data, step = read_transient(folder / "hd3.raw", ("vout", "vin"))
     samples, periods = measure.coherent_samples(
-        step, data["time"].size, args.frequency)
+        step, data["time"].size, frequency)
 
     amplitude = measure.harmonics(data["vout"][:samples], periods, HARMONICS)
     fundamental = abs(amplitude[1])
@@ -204,12 +246,113 @@ def bench_startup(args, folder, note):
     return {"settle_us": settle_us, "pin_offset_mv": offsets[label]}
 
 
+def crossing_time(time, values, level):
+    """First time at which values reach level from their start, or None."""
+    sign = math.copysign(1.0, level - values[0])
+    beyond = np.flatnonzero(sign * (values - level) >= 0.0)
+    if beyond.size == 0:
+        return None
+    index = int(beyond[0])
+    if index == 0:
+        return float(time[0])
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def step_edges(time, vin, vout, min_step):
+    """Figures of every edge of a pulsed record, found where vin crosses its midpoint.
+
+    Each edge gets its levels from the tails of the output either side of it,
+    its slew rate between 10 % and 90 % of the output step, and its settling
+    to 1 % of the step, counted from the input crossing.
+    """
+    time, vin, vout = (np.asarray(values, dtype=float) for values in (time, vin, vout))
+    middle = (float(np.max(vin)) + float(np.min(vin))) / 2.0
+    above = vin > middle
+    starts = np.flatnonzero(above[:-1] != above[1:])
+    if starts.size == 0:
+        raise MeasureError("vin never steps")
+
+    bounds = [0] + [int(index) for index in starts] + [time.size - 1]
+    edges = []
+    for number, index in enumerate(starts):
+        index = int(index)
+        direction = "rising" if above[index + 1] else "falling"
+        fraction = (middle - vin[index]) / (vin[index + 1] - vin[index])
+        moment = float(time[index] + fraction * (time[index + 1] - time[index]))
+        label = f"{direction} edge at {moment * 1e6:.3f} us"
+
+        before = slice(bounds[number], index + 1)
+        after = slice(index, bounds[number + 2] + 1)
+        try:
+            initial = measure.tail_mean(time[before], vout[before], LEVEL_TAIL)
+            final = measure.tail_mean(time[after], vout[after], LEVEL_TAIL, start=moment)
+        except MeasureError as error:
+            raise MeasureError(f"{label}: {error}") from None
+
+        step = final - initial
+        if abs(step) < min_step:
+            raise MeasureError(
+                f"{label}: output steps {abs(step):.4f} V, less than {min_step:g} V")
+        if (step > 0.0) != (direction == "rising"):
+            raise MeasureError(f"{label}: output steps {step:.4f} V, against the input")
+
+        low, high = (crossing_time(time[after], vout[after], initial + share * step)
+                     for share in STEP_SHARES)
+        if low is None or high is None:
+            raise MeasureError(
+                f"{label}: output never crosses {STEP_SHARES[0]:.0%} and "
+                f"{STEP_SHARES[1]:.0%} of its step")
+        if high <= low:
+            raise MeasureError(
+                f"{label}: output reaches {STEP_SHARES[1]:.0%} of its step "
+                f"no later than {STEP_SHARES[0]:.0%}")
+
+        try:
+            settle = measure.settling(time[after], (vout[after],),
+                                      SETTLE_SHARE * abs(step), LEVEL_TAIL, start=moment)
+        except MeasureError as error:
+            raise MeasureError(f"{label}: {error}") from None
+
+        edges.append({
+            "label":     label,
+            "direction": direction,
+            "moment":    moment,
+            "initial":   initial,
+            "final":     final,
+            "low":       low,
+            "high":      high,
+            "slew":      (STEP_SHARES[1] - STEP_SHARES[0]) * abs(step) / (high - low),
+            "settle":    settle,
+        })
+
+    for direction in ("rising", "falling"):
+        if not any(edge["direction"] == direction for edge in edges):
+            raise MeasureError(f"record holds no {direction} edge")
+    return edges
+
+
+def bench_step(args, folder, note):
+    data, _ = read_transient(folder / "step.raw", ("vout", "vin"))
+    edges = step_edges(data["time"], data["vin"], data["vout"], args.min_step)
+    for edge in edges:
+        note(f"{edge['label']}: {edge['initial']:.4f} V to {edge['final']:.4f} V, "
+             f"{edge['slew'] * 1e-6:.3f} V/us, settled to "
+             f"{SETTLE_SHARE:.0%} in {edge['settle'] * 1e9:.1f} ns")
+
+    _, slew = measure.worst({edge["label"]: edge["slew"] for edge in edges})
+    _, settle = measure.worst({edge["label"]: edge["settle"] for edge in edges},
+                              highest=True)
+    return {"slew_vus": slew * 1e-6, "settle_ns": settle * 1e9}
+
+
 BENCHES = {
     "tran":    bench_tran,
     "ac":      bench_ac,
     "hd3":     bench_hd3,
     "stb":     bench_stb,
     "startup": bench_startup,
+    "step":    bench_step,
 }
 
 
@@ -260,7 +403,10 @@ def build_parser():
                     help="gain reference frequency (Hz)")
 
     hd3 = benches.add_parser("hd3", parents=[common], help="harmonic distortion")
-    hd3.add_argument("--frequency", type=positive, required=True, help="tone (Hz)")
+    tone = hd3.add_mutually_exclusive_group(required=True)
+    tone.add_argument("--frequency", type=positive, help="tone (Hz)")
+    tone.add_argument("--frequency-param", metavar="NAME",
+                      help=f"read the tone from the last .param NAME of {RUN_DECK}")
     hd3.add_argument("--min-vpp", type=positive, default=SWING_MIN_VPP,
                      help=f"least output swing (Vpp, default {SWING_MIN_VPP})")
     hd3.add_argument("--offset-mv", type=finite,
@@ -275,6 +421,10 @@ def build_parser():
                          help="settling band (V)")
     startup.add_argument("--expect", type=positive, required=True,
                          help="expected final |vout| (V)")
+
+    step = benches.add_parser("step", parents=[common], help="slew rate and settling")
+    step.add_argument("--min-step", type=positive, required=True,
+                      help="least output step of every edge (V)")
     return parser
 
 
