@@ -1,0 +1,48 @@
+elbamp model block run, buffer input stage over common mode
+* ---------------------------------------------------------------------------
+* buffer_input.sp  input-stage gm and input capacitance, 0.45 V to 2.75 V
+* ---------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+
+.param ibias = 10u
+
+* supply and bias
+Vdd   vdd   0     {vdd}
+
+* The follower is closed as in the channel, so its error carries every load
+* on the input stage.
+Iref  iref  0     {ibias}
+Vin   inp   0     dc 1.5 ac 0
+Xbuf  vdd 0 inp out out iref elbamp_buffer
+Cload out   0     50p
+
+* The switch mirrors carry no current over part of the sweep and leave their
+* nodes nearly floating, so every node gets a 1 TOhm shunt.
+.options rshunt=1e12
+
+* Below crossover the follower's error is j omega v_in over omega_u, the
+* input stage's gm over its Miller capacitance. The quadrature part is taken,
+* because the finite DC gain adds a real part, and it is read at the tone
+* frequency, where the channel uses it. Each point prints one row.
+.control
+let fpoint = 200e3
+set fpoint = "$&fpoint"
+let level = 0.45
+alter vin acmag = 1
+
+while level le 2.7501
+  set level = "$&level"
+  alter vin dc = $level
+  op
+  let error_dc = v(out) - v(inp)
+  set error_dc = "$&error_dc"
+  ac lin 1 $fpoint $fpoint
+  let error   = 1 - v(out) / v(inp)
+  let omega_u = 2 * pi * $fpoint / imag(error)
+  let c_in    = -imag(i(vin)) / (2 * pi * $fpoint)
+  echo row $level $&omega_u $&c_in $error_dc
+  let level = $level + 0.01
+end
+.endc
+.end

@@ -1,0 +1,74 @@
+elbamp model block run, core small-signal response and noise
+* ---------------------------------------------------------------------------
+* core_ac.sp  OTA gain, output impedance and input noise
+* ---------------------------------------------------------------------------
+.include header.spice
+.include cells.spice
+
+.param ibias = 10u
+
+* supply and bias
+Vdd   vdd   0     {vdd}
+Iref  iref  0     {ibias}
+
+* The loop is closed for DC through resistors of the channel's ratio,
+* crossed so that the feedback is negative, which also keeps the inputs at
+* mid-supply. The sense inputs of the CMFB take the OTA outputs, where the
+* buffers would put the channel outputs. Each of these paths has a 1 MH
+* inductor in series, so above 10 Hz the OTA outputs carry only their own
+* load, and the capacitors carry the AC drive to the inputs.
+Vcm   cm    0     {vdd/2}
+Rfp   oan   fbp   30k
+Lfp   fbp   sump  1meg
+Rfn   oap   fbn   30k
+Lfn   fbn   sumn  1meg
+Rgp   cm    sump  3k
+Rgn   cm    sumn  3k
+Lsp   oap   outp  1meg
+Lsn   oan   outn  1meg
+Cdp   sump  drvp  1
+Cdn   sumn  drvn  1
+Vdp   drvp  0     dc 0 ac 0.5
+Vdn   drvn  0     dc 0 ac -0.5
+Ixp   0     oap   dc 0 ac 0
+Ixn   0     oan   dc 0 ac 0
+Xcore vdd 0 sump sumn oap oan outp outn iref elbamp_core
+
+* route estimates to the buffers
+XCWoap oap  0     cparasitic C=50f
+XCWoan oan  0     cparasitic C=50f
+
+.control
+op
+let vcm_out = (v(oap) + v(oan)) / 2
+let vcm_in  = (v(sump) + v(sumn)) / 2
+let vd_op   = v(sump) - v(sumn)
+let drvp_op = v(xcore.xota.drvp)
+let drvn_op = v(xcore.xota.drvn)
+print vcm_out vcm_in vd_op drvp_op drvn_op
+
+* gain from the input difference
+ac dec 10 100 1g
+let gain = v(oap, oan) / v(sump, sumn)
+write core_gain.raw gain
+
+* output impedance, one half-circuit ampere into each output
+alter vdp acmag = 0
+alter vdn acmag = 0
+alter ixp acmag = 0.5
+alter ixn acmag = 0.5
+alter @ixn[acphase] = 180
+ac dec 10 100 1g
+let impedance = v(oap, oan)
+write core_impedance.raw impedance
+
+* Input-referred density of the OTA alone. The drive returns to Vdp only,
+* so the gain to the output is taken again for the division.
+alter vdp acmag = 1
+alter ixp acmag = 0
+alter ixn acmag = 0
+noise v(oap, oan) vdp dec 10 100 100meg
+setplot previous
+write core_noise.raw onoise_spectrum
+.endc
+.end

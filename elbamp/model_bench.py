@@ -1,0 +1,378 @@
+# ---------------------------------------------------------------------------
+# model_bench.py  block runs, model fit and model figures
+# ---------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from elbamp import measure, model, post
+from elbamp.measure import MeasureError
+from elbamp.model import Curve, Density, ModelError
+from elbamp.rawfile import RawFileError, read_vectors
+
+ROOT        = Path(__file__).resolve().parents[1]
+DECKS       = ROOT / "benches" / "model"
+TONE        = 200e3
+PERIODS     = 127          # coherent record, prime to 2^16
+RECORD_BITS = 16
+SETTLE      = 4            # periods before the record, as in the hd3 bench
+BAND        = 2e6
+FULL_SCALE  = 1.0          # V peak, 2 Vpp differential
+LOAD        = 50e-12
+NOISE_SEED  = 1
+NOISE_BAND  = (10e3, 2e6)  # the noise row's band, input-referred by the nominal gain
+GAIN        = 10.0
+FIT_BAND    = (100.0, 100e6)
+OSDI        = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+ROW         = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+PRINTED     = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+# datasheet sweeps, the amplitudes of make hd3-sweep and the tones of make plots
+SWEEP_PEAKS = (6.68e-3, 16.7e-3, 26.7e-3, 33.4e-3, 43.4e-3, 53.5e-3, 68.5e-3, 80.2e-3,
+               90.2e-3, 100.2e-3)
+SWEEP_TONES = (40e3, 100e3, 200e3, 400e3, 700e3, 1e6)
+SWEEP_BITS  = 14
+SWEEP_STEP  = 9.7e-9       # about the sample spacing of the long record
+
+# curve degrees, each checked against its sweep by the printed residual
+DEGREE = {"pair": 9, "r1": 5, "r2": 5, "source": 1, "omega_u": 40,
+          "c_in": 40, "drive": 9}
+
+
+# ---------------------------------------------------------------------------
+# Block runs
+# ---------------------------------------------------------------------------
+
+class Runner:
+    """Runs the block decks in the bench's own folder."""
+
+    def __init__(self, folder, netlist, header):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        cells = Path(netlist).read_text()
+        self.extracted = "xota_drvp" in cells
+        (self.folder / "cells.spice").write_text(cells)
+        (self.folder / "header.spice").write_text(Path(header).read_text())
+        (self.folder / "mixer.inc").write_text((ROOT / "benches" / "mixer.inc").read_text())
+        self.write_spiceinit()
+
+    def write_spiceinit(self):
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk:
+            raise ModelError("PDK_ROOT is not set, so the kit's device models cannot load")
+        osdi = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+        for name in OSDI:
+            if not (osdi / name).is_file():
+                raise ModelError(f"{osdi / name} is missing")
+            lines.append(f"osdi {osdi / name}")
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def deck(self, name, text=None):
+        """Run one deck and return its log."""
+        text = (DECKS / f"{name}.sp").read_text() if text is None else text
+        if self.extracted:
+            # the drawn core names its inner nets by their path, joined by _
+            text = text.replace("xcore.xota.drv", "xcore.xota_drv")
+        (self.folder / f"{name}.sp").write_text(text)
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+        output = log.read_text(errors="replace")
+        failed = [line for line in output.splitlines()
+                  if re.match(r"\s*(error|fatal)", line, re.I)]
+        if result.returncode != 0 or failed:
+            raise ModelError(f"{name}.sp failed in {self.folder}: "
+                             f"{failed[0] if failed else 'exit ' + str(result.returncode)}")
+        return output
+
+    def path(self, name):
+        return self.folder / name
+
+
+def printed(log, names, deck):
+    values = {key.lower(): value for key, value in PRINTED.findall(log)}
+    found = {}
+    for name in names:
+        if name not in values:
+            raise ModelError(f"{deck} printed no {name}")
+        try:
+            found[name] = float(values[name])
+        except ValueError:
+            raise ModelError(f"{deck} printed {name} = {values[name]}, not a number") from None
+    return found
+
+
+def table(path, columns):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{Path(path).name} is missing or garbled ({error})") from None
+    if data.shape[1] < columns or data.shape[0] < 3:
+        raise ModelError(f"{Path(path).name} holds {data.shape} values")
+    return data
+
+
+def spectrum(path, name):
+    data = read_vectors(path, ("frequency", name))
+    return data["frequency"], data[name]
+
+
+# ---------------------------------------------------------------------------
+# Parameters from the runs
+# ---------------------------------------------------------------------------
+
+def core_parameters(runner):
+    log = runner.deck("core_ac")
+    point = printed(log, ("vcm_out", "vcm_in", "drvp_op", "drvn_op"), "core_ac")
+    (runner.path("core_op.inc")).write_text(
+        "".join(f".param {key} = {value:.10g}\n" for key, value in point.items()))
+
+    runner.deck("core_pair")
+    sweep = table(runner.path("core_pair.txt"), 2)
+    pair = Curve.fit("OTA pair current", sweep[:, 0], sweep[:, 1], DEGREE["pair"])
+
+    sense = printed(runner.deck("core_sense"), ("sense_g", "sense_c"), "core_sense")
+
+    gain = read_vectors(runner.path("core_gain.raw"), ("frequency", "gain"),
+                        complex_values=("gain",))
+    impedance = read_vectors(runner.path("core_impedance.raw"), ("frequency", "impedance"),
+                             complex_values=("impedance",))
+    linear, error_db = fit_core(abs(pair.slope(0.0)), gain, impedance)
+
+    frequency, output_noise = spectrum(runner.path("core_noise.raw"), "onoise_spectrum")
+    magnitude = np.interp(np.log(frequency), np.log(gain["frequency"]), np.abs(gain["gain"]))
+    parameters = {"pair": pair.to_dict(), **linear,
+                  "g_sense": sense["sense_g"], "c_sense": sense["sense_c"],
+                  "vcm_out": point["vcm_out"], "vcm_in": point["vcm_in"],
+                  "noise": Density("OTA input noise", frequency,
+                                   output_noise / magnitude).to_dict()}
+    return parameters, {"pair_residual_ua": 1e6 * pair.residual, "core_fit_db": error_db}
+
+
+CORE_KEYS = ("c1", "g1", "rz", "cc", "gm2", "c_out", "g_out")
+CORE_START = (0.3e-12, 2e-6, 1e3, 2.5e-12, 2e-3, 0.3e-12, 20e-6)
+
+
+def fit_core(gm1, gain, impedance):
+    """Half-circuit values that match the gain and output impedance runs."""
+    keep = (gain["frequency"] >= FIT_BAND[0]) & (gain["frequency"] <= FIT_BAND[1])
+    frequency = gain["frequency"][keep]
+    measured_gain = gain["gain"][keep]
+    measured_impedance = impedance["impedance"][keep]
+    if frequency.size < 20:
+        raise ModelError("core_ac gave too few points to fit the OTA")
+
+    def responses(logs):
+        values = np.exp(logs)
+        return (2 * model.miller_response(frequency, gm1, *values, 1.0, 0.0),
+                model.miller_response(frequency, gm1, *values, 0.0, 1.0))
+
+    def residual(logs):
+        model_gain, model_impedance = responses(logs)
+        return np.concatenate([np.log(model_gain / measured_gain).view(float),
+                               np.log(model_impedance / measured_impedance).view(float)])
+
+    start = np.log(CORE_START)
+    result = optimize.least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12,
+                                    max_nfev=4000)
+    if not result.success:
+        raise ModelError(f"OTA fit did not converge ({result.message})")
+    model_gain, model_impedance = responses(result.x)
+    error_db = max(float(np.max(np.abs(20 * np.log10(np.abs(model_gain / measured_gain))))),
+                   float(np.max(np.abs(20 * np.log10(np.abs(model_impedance
+                                                             / measured_impedance))))))
+    return dict(zip(CORE_KEYS, np.exp(result.x).tolist())), error_db
+
+
+def network_parameters(runner, vcm_in, vcm_out):
+    log = runner.deck("network")
+    capacitors = printed(log, ("c2", "csum", "cpin"), "network")
+    r1 = table(runner.path("network_r1.txt"), 2)
+    r2 = table(runner.path("network_r2.txt"), 2)
+    source = table(runner.path("network_source.txt"), 2)
+
+    r1_curve = Curve.fit("network R1 current", r1[:, 0], r1[:, 1], DEGREE["r1"])
+    r2_curve = Curve.fit("network R2 current", r2[:, 0] + vcm_out - vcm_in, r2[:, 1],
+                         DEGREE["r2"])
+    source_slope = np.polyfit(source[:, 0], source[:, 1], DEGREE["source"])[0]
+
+    frequency, density = spectrum(runner.path("network_noise.raw"), "onoise_spectrum")
+    conductance = r1_curve.slope(0.0) + r2_curve.slope(vcm_out - vcm_in)
+    admittance = np.abs(conductance + 2j * math.pi * frequency * capacitors["csum"])
+    return {"r1": r1_curve.to_dict(), "r2": r2_curve.to_dict(),
+            "c2": capacitors["c2"], "c_sum": capacitors["csum"],
+            "r_source": 1.0 / source_slope, "c_pin": capacitors["cpin"],
+            "noise": Density("summing-node noise current", frequency,
+                             density * admittance).to_dict()}
+
+
+def buffer_parameters(runner):
+    log = runner.deck("buffer_input")
+    rows = np.array(ROW.findall(log), dtype=float)
+    if rows.shape[0] < 200:
+        raise ModelError(f"buffer_input printed {rows.shape[0]} rows, not 231")
+    unsettled = np.abs(rows[:, 3]) > 50e-3
+    if np.any(unsettled):
+        raise ModelError(f"buffer_input: no settled point at {rows[unsettled, 0]} V")
+    omega_u = Curve.fit("buffer omega_u", rows[:, 0], rows[:, 1], DEGREE["omega_u"])
+    c_in = Curve.fit("buffer input capacitance", rows[:, 0], rows[:, 2], DEGREE["c_in"])
+
+    runner.deck("buffer_output")
+    sweep = table(runner.path("buffer_output.txt"), 4)
+    load, gate = sweep[:, 0], sweep[:, 1]
+    gate_at_rest = float(np.interp(0.0, load, gate))
+    drive = Curve.fit("buffer output current", gate - gate_at_rest, load, DEGREE["drive"])
+
+    frequency, density = spectrum(runner.path("buffer_noise.raw"), "onoise_spectrum")
+    parameters = {"omega_u": omega_u.to_dict(), "c_in": c_in.to_dict(),
+                  "drive": drive.to_dict(), "c_load": LOAD,
+                  "noise": Density("buffer input noise", frequency, density).to_dict()}
+    residuals = {"omega_u_residual_pct": 100 * omega_u.residual / float(np.mean(rows[:, 1])),
+                 "c_in_residual_ff": 1e15 * c_in.residual,
+                 "drive_residual_ua": 1e6 * drive.residual}
+    return parameters, residuals
+
+
+# ---------------------------------------------------------------------------
+# Transistor runs compared with the model
+# ---------------------------------------------------------------------------
+
+def buffer_check(runner, buffer, vcm_out, side_offset, amplitude):
+    """HD3 of one follower, transistors against the model."""
+    runner.path("buffer_tone.inc").write_text(
+        f".param level = {vcm_out + side_offset:.10g}\n"
+        f".param amplitude = {amplitude:.10g}\n"
+        f".param frequency = {TONE:.10g}\n")
+    runner.deck("buffer_tran")
+    data, step = post.read_transient(runner.path("buffer_tran.raw"), ("vout", "vin"))
+    samples, periods = measure.coherent_samples(step, data["time"].size, TONE)
+    transistor_dbc, _ = model.third_harmonic(data["vout"][:samples], periods)
+
+    stimulus = model.Stimulus(TONE, 7, 12, SETTLE)
+    alone = model.BufferAlone(buffer, vcm_out + side_offset, amplitude, stimulus)
+    model_dbc, _ = model.third_harmonic(alone.record(), stimulus.periods)
+    return transistor_dbc, model_dbc
+
+
+def channel_hd3(runner):
+    """The hd3 bench's own deck and figures, on the netlists of this run."""
+    deck = (ROOT / "benches" / "hd3.sp").read_text()
+    deck = deck.replace(".include ../spice/elbamp.spice",
+                        f".include header.spice\n.include cells.spice\n"
+                        f".include {ROOT / 'spice' / 'elbamp.spice'}")
+    (runner.path("run.sp")).write_text(deck)
+    runner.deck("run", deck)
+    options = argparse.Namespace(frequency=TONE, frequency_param=None, min_vpp=2.0,
+                                 offset_mv=None)
+    figures = post.bench_hd3(options, runner.folder, lambda text: None)
+    offset = post.deck_parameter(ROOT / "benches" / "hd3.sp", "voff")
+    peak = post.deck_parameter(ROOT / "benches" / "hd3.sp", "vpeak")
+    return figures, offset, peak
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+def sweep(channel, folder, offset, peak):
+    """HD3 against amplitude and frequency on shorter coherent records."""
+    rows = ["vpp,hd3_dbc"]
+    for level in SWEEP_PEAKS:
+        stimulus = model.Stimulus(TONE, odd_periods(TONE), SWEEP_BITS, SETTLE)
+        hd3_dbc, fundamental = model.third_harmonic(
+            channel.record(stimulus, offset, level), stimulus.periods)
+        rows.append(f"{2 * fundamental:.5f},{hd3_dbc:.3f}")
+    (folder / "model_hd3_amplitude.csv").write_text("\n".join(rows) + "\n")
+
+    rows = ["frequency_hz,hd3_dbc"]
+    for tone in SWEEP_TONES:
+        stimulus = model.Stimulus(tone, odd_periods(tone), SWEEP_BITS, SETTLE)
+        hd3_dbc, _ = model.third_harmonic(channel.record(stimulus, offset, peak),
+                                          stimulus.periods)
+        rows.append(f"{tone:.6g},{hd3_dbc:.3f}")
+    (folder / "model_hd3_frequency.csv").write_text("\n".join(rows) + "\n")
+
+
+def odd_periods(tone):
+    # an odd count keeps every harmonic off the bins of the others' aliases
+    periods = int(round(tone * 2 ** SWEEP_BITS * SWEEP_STEP))
+    return max(3, periods | 1)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set; the model bench runs under signoff")
+    return value
+
+
+def build_parameters(runner, vdd):
+    core, core_figures = core_parameters(runner)
+    network = network_parameters(runner, core["vcm_in"], core["vcm_out"])
+    buffer, buffer_figures = buffer_parameters(runner)
+    parameters = {"vdd": vdd, "network": network, "core": core, "buffer": buffer}
+    runner.path("parameters.json").write_text(json.dumps(parameters, indent=1))
+    return {**core_figures, **buffer_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m elbamp.model_bench")
+    parser.add_argument("--sweep", action="store_true",
+                        help="also write HD3 against amplitude and frequency")
+    args = parser.parse_args(argv)
+
+    try:
+        runner = Runner(environment("SIGNOFF_DIR"), environment("SIGNOFF_NETLIST"),
+                        environment("SIGNOFF_HEADER"))
+        vdd = float(environment("SIGNOFF_VDD"))
+        figures = build_parameters(runner, vdd)
+        channel = model.load(runner.path("parameters.json"))
+
+        transistors, offset, peak = channel_hd3(runner)
+        stimulus = model.Stimulus(TONE, PERIODS, RECORD_BITS, SETTLE)
+        record = channel.record(stimulus, offset, peak)
+        hd3_dbc, fundamental = model.third_harmonic(record, stimulus.periods)
+
+        side_offset = float(np.mean(record)) / 2
+        buffer_transistor, buffer_model = buffer_check(
+            runner, channel.buffer, channel.core.vcm_out, side_offset, fundamental / 2)
+
+        noisy = channel.record(stimulus, offset, peak, noise=NOISE_SEED)
+        dr_db = model.dynamic_range(noisy, stimulus, BAND, FULL_SCALE)
+        noise_rms = math.sqrt(model.band_power(noisy - record, stimulus, NOISE_BAND[0],
+                                               NOISE_BAND[1]))
+        figures.update({
+            "hd3_dbc": hd3_dbc,
+            "hd3_transistor_dbc": transistors["hd3_dbc"],
+            "hd3_error_db": abs(hd3_dbc - transistors["hd3_dbc"]),
+            "out_vpp": 2 * fundamental,
+            "dr_db": dr_db,
+            "noise_uvrms": 1e6 * noise_rms / GAIN,
+            "buffer_hd3_dbc": buffer_model,
+            "buffer_transistor_hd3_dbc": buffer_transistor,
+            "buffer_error_db": abs(buffer_model - buffer_transistor),
+        })
+        if args.sweep:
+            sweep(channel, runner.folder, offset, peak)
+    except (ModelError, MeasureError, RawFileError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
