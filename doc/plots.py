@@ -235,19 +235,24 @@ def load_amplitude(sweep, model):
     return tones.pop(), curves
 
 
-def draw_amplitude(loaded, path):
-    tone, curves = loaded
+def draw_hd3(curves, path, xlabel, title, logarithmic):
     figure, axes = plt.subplots(figsize=WIDE)
-    for label, (swing, hd3) in curves.items():
+    for label, (x, hd3) in curves.items():
         style = "--" if label.startswith("model") else "o-"
-        axes.plot(swing, hd3, style, markersize=3, label=label)
+        (axes.semilogx if logarithmic else axes.plot)(x, hd3, style, markersize=3, label=label)
     axes.axhline(HD3_LIMIT, color="grey", linewidth=0.8, label="limit")
-    axes.set_xlabel("Differential output (Vpp)")
+    axes.set_xlabel(xlabel)
     axes.set_ylabel("HD3 (dBc)")
-    axes.set_title(f"HD3 at {tone / 1e3:g} kHz against output swing, 50 mV input offset")
+    axes.set_title(title)
     axes.legend(fontsize=8)
     show_limit(axes)
     save(figure, path, (axes,))
+
+
+def draw_amplitude(loaded, path):
+    tone, curves = loaded
+    draw_hd3(curves, path, "Differential output (Vpp)",
+             f"HD3 at {tone / 1e3:g} kHz against output swing, 50 mV input offset", False)
     return "hd3_sweep at " + ", ".join(SWEEP) + " and the model"
 
 
@@ -261,17 +266,8 @@ def load_frequency(runs, model):
 
 
 def draw_frequency(curves, path):
-    figure, axes = plt.subplots(figsize=WIDE)
-    for label, (frequency, hd3) in curves.items():
-        style = "--" if label.startswith("model") else "o-"
-        axes.semilogx(frequency, hd3, style, markersize=3, label=label)
-    axes.axhline(HD3_LIMIT, color="grey", linewidth=0.8, label="limit")
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("HD3 (dBc)")
-    axes.set_title("HD3 against frequency, 2 Vpp output, 50 mV input offset")
-    axes.legend(fontsize=8)
-    show_limit(axes)
-    save(figure, path, (axes,))
+    draw_hd3(curves, path, "Frequency (Hz)",
+             "HD3 against frequency, 2 Vpp output, 50 mV input offset", True)
     frequencies = ", ".join(f"{value / 1e3:g}k" for value in curves["tt"][0])
     return f"hd3_frequency at tt ({frequencies} Hz) and the model"
 

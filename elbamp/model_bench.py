@@ -31,7 +31,7 @@ LOAD        = 50e-12
 NOISE_SEED  = 1
 NOISE_BAND  = (10e3, 2e6)  # the noise row's band, input-referred by the nominal gain
 GAIN        = 10.0
-FIT_BAND    = (100.0, 100e6)
+FIT_BAND    = (100.0, 300e6)
 OSDI        = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ROW         = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 PRINTED     = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)

@@ -7,14 +7,15 @@ elbamp model block run, buffer input stage over common mode
 
 .param ibias = 10u
 
-* supply and bias
+* supply, and the bias block as in the channel
 Vdd   vdd   0     {vdd}
+Ibias vdd   ibias {ibias}
+Xbias 0 ibias vdd ibufp vdd elbamp_bias
 
 * The follower is closed as in the channel, so its error carries every load
 * on the input stage.
-Iref  iref  0     {ibias}
 Vin   inp   0     dc 1.5 ac 0
-Xbuf  vdd 0 inp out out iref elbamp_buffer
+Xbuf  vdd 0 inp out out ibufp elbamp_buffer
 Cload out   0     50p
 
 * The switch mirrors carry no current over part of the sweep and leave their

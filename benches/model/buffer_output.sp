@@ -8,14 +8,15 @@ elbamp model block run, buffer output stage and noise
 
 .param ibias = 10u
 
-* supply and bias
+* supply, and the bias block as in the channel
 Vdd   vdd   0     {vdd}
-Iref  iref  0     {ibias}
+Ibias vdd   ibias {ibias}
+Xbias 0 ibias vdd ibufp vdd elbamp_bias
 
 * unity-gain buffer at the OTA output level, loaded by a swept current
 Vin   inp   0     dc {vcm_out} ac 1
 Iload out   0     dc 0
-Xbuf  vdd 0 inp out out iref elbamp_buffer
+Xbuf  vdd 0 inp out out ibufp elbamp_buffer
 Cload out   0     50p
 
 .options rshunt=1e12

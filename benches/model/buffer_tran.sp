@@ -8,13 +8,14 @@ elbamp model block run, one buffer at 200 kHz on 50 pF
 
 .param ibias = 10u
 
-* supply and bias
+* supply, and the bias block as in the channel
 Vdd   vdd   0     {vdd}
-Iref  iref  0     {ibias}
+Ibias vdd   ibias {ibias}
+Xbias 0 ibias vdd ibufp vdd elbamp_bias
 
 * one channel side's swing, offset included
 Vin   inp   0     sin({level} {amplitude} {frequency})
-Xbuf  vdd 0 inp out out iref elbamp_buffer
+Xbuf  vdd 0 inp out out ibufp elbamp_buffer
 Cload out   0     50p
 
 * tolerances of the hd3 bench, ten periods after four

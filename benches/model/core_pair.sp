@@ -1,6 +1,6 @@
 elbamp model block run, OTA input pair with its outputs held
 * ---------------------------------------------------------------------------
-* core_pair.sp  first-stage current over plus and minus 20 mV
+* core_pair.sp  first-stage current over plus and minus 40 mV
 * ---------------------------------------------------------------------------
 .include header.spice
 .include cells.spice
@@ -8,9 +8,10 @@ elbamp model block run, OTA input pair with its outputs held
 
 .param ibias = 10u
 
-* supply and bias
+* supply, and the bias block as in the channel
 Vdd   vdd   0     {vdd}
-Iref  iref  0     {ibias}
+Ibias vdd   ibias {ibias}
+Xbias 0 ibias icore vdd vdd elbamp_bias
 
 * inputs about their operating point
 Vcm   cm    0     {vcm_in}
@@ -25,10 +26,11 @@ Vhp   xcore.xota.drvp 0 {drvp_op}
 Vhn   xcore.xota.drvn 0 {drvn_op}
 Vop   oap   0     {vcm_out}
 Von   oan   0     {vcm_out}
-Xcore vdd 0 sump sumn oap oan oap oan iref elbamp_core
+Xcore vdd 0 sump sumn oap oan oap oan icore elbamp_core
 
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
 .control
-dc vdiff -20m 20m 0.25m
+dc vdiff -40m 40m 0.25m
 let half_current = (i(vhp) - i(vhn)) / 2
 wrdata core_pair.txt half_current
 .endc

@@ -8,9 +8,10 @@ elbamp model block run, CMFB sense load on the channel outputs
 
 .param ibias = 10u
 
-* supply and bias
+* supply, and the bias block as in the channel
 Vdd   vdd   0     {vdd}
-Iref  iref  0     {ibias}
+Ibias vdd   ibias {ibias}
+Xbias 0 ibias icore vdd vdd elbamp_bias
 
 * OTA held at its operating point, sense inputs driven apart
 Vip   sump  0     {vcm_in}
@@ -19,7 +20,7 @@ Vop   oap   0     {vcm_out}
 Von   oan   0     {vcm_out}
 Vsp   outp  0     dc {vcm_out} ac 0.5
 Vsn   outn  0     dc {vcm_out} ac 0.5 180
-Xcore vdd 0 sump sumn oap oan outp outn iref elbamp_core
+Xcore vdd 0 sump sumn oap oan outp outn icore elbamp_core
 
 .control
 ac lin 1 200k 200k
