@@ -58,7 +58,10 @@ and its status, are listed in the table below.
        capacitor, the buffer input stage from a common-mode sweep) and the model first matches
        a one-buffer transient
      - The model bench, the model_agreement and hd3_model rows and the planted distortion fault
-     - Open. Covered when the model lands. Neither the model nor the fault is built
+     - Fixed. The model takes each nonlinearity from a block run where it acts. It matches one
+       follower at 200 kHz within 0.01 dB, and the channel at 2.05 Vpp and tt within 1.02 dB.
+       The bias-mirror fault moves its HD3 to -59.8 dBc (channel model description,
+       sections 2 and 3)
    * - DR4
      - At slow_cold with the mixer at vdd/2 + 0.3 V, or with both outputs high, the input pair
        leaves its range and the channel can hold a wrong stable state

@@ -74,11 +74,13 @@ corners, with 19.993 dB to 19.997 dB, and ends SIGNOFF PASS with its planted lay
 The table gives each row of the specification with its limit, the figure at tt and the worst
 figure over the five corners (tt at 3.3 V and 27 C, slow_cold and slow_hot at ss, 3.0 V, -40 C
 and 85 C, fast_cold and fast_hot at ff, 3.6 V, -40 C and 85 C). Every figure comes from one run
-of `signoff run signoff/elbamp.toml` on the circuits of commit 137a803, in which the core is its
-extracted layout with capacitance only and the bias, buffers and network are schematics with
-estimated wire loads. signoff labels such a row "met on the schematic" because not every block is
-extracted. The offset row, which the specification gives on the schematic, is run with the
-extracted core too. The model rows have no figure because the model is not built.
+of `signoff run signoff/elbamp.toml` on commit e5e460d, in which the core is its extracted
+layout with capacitance only and the bias, buffers and network are schematics with estimated wire
+loads. signoff labels such a row "met on the schematic" because not every block is extracted. The
+offset row, which the specification gives on the schematic, is run with the extracted core too.
+The model rows come from the channel model (`doc/model.md`) at tt, with parameters from block runs
+of the same netlists. The datasheet (`doc/datasheet.md`) gives every figure at each corner, with
+the curves.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
@@ -95,13 +97,14 @@ extracted core too. The model rows have no figure because the model is not built
 | offset_sigma, 30 fixed seeds | at most 2 mV | 0.45 mV | | tt only |
 | power at 3.3 V, 27 C | at most 15 mW | 8.59 mW | | tt only |
 | hd3_typical (stretch) | at most -72 dBc | -106.4 dBc | | tt only |
-| model_agreement, hd3_model, dynamic_range (stretch) | 2 dB, -66 dBc, 70 dB | not measured | | model not built |
+| model_agreement, model HD3 against transistors | at most 2 dB | 1.02 dB | | tt only |
+| hd3_model, model's 2^16-sample record | at most -66 dBc | -105.4 dBc | | tt only |
+| dynamic_range over 2 MHz (stretch, model) | at least 70 dB | 72.0 dB | | tt only |
 
 Each start of the startup bench is counted from the moment its last stimulus (supply or ibias) is
 complete. The stb benches judge every unity crossing of each return ratio and print the gain
 margin as well, which is at least 7.6 dB for the buffer loop on 10 pF at slow_cold. The same run
-catches the planted compensation fault through pm_buffer. It ends SIGNOFF OPEN, with the model
-rows and the parts not yet built in `signoff/pending`.
+catches its two planted faults through their rows (section 7).
 
 HD3 against amplitude, HD3 at 3.0 V with and without the input offset, the buffer's cascode
 margins and the crossings of the specification's ranges are recorded in `doc/crossings.md`.
@@ -136,6 +139,7 @@ The runs below are kept outside CI, and their results are recorded in `doc/desig
 | `make hd3-sweep` | HD3 against amplitude at tt and slow_hot, and HD3 at 3.0 V with and without the input offset |
 | `make crossings` | the shortest bench of each block at the crossings of supply, temperature, process, passives, mixer common mode and ibias |
 | `make layout-png` | the picture of the core layout in `doc/` |
+| `make plots` | the datasheet curves in `doc/plots/`, from the ac, noise, stb, step and hd3 benches and the model's sweeps |
 
 ## 6 Files
 
@@ -146,9 +150,27 @@ The files of the project are laid out as below.
 | `xschem/` | leaf schematics and symbols: elbamp_bias, elbamp_ota, elbamp_cmfb, elbamp_core, elbamp_buffer, elbamp_network |
 | `spice/` | the top level `elbamp` and `elbamp_open`, the channel with its loops brought out for the stability benches |
 | `layout/` | the Magic script of the core, the EXTBlock step for its GDS and the picture script |
-| `benches/` | ngspice decks, one figure each, and the mixer source |
-| `elbamp/` | measurement package (gain, bandwidth, HD3, phase and gain margin, settling) and the post-script entry point |
+| `benches/` | ngspice decks, one figure each, the mixer source, and the model's block decks in `benches/model/` |
+| `elbamp/` | measurement package (gain, bandwidth, HD3, phase and gain margin, settling), the post-script entry point, the channel model and its bench |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the locked specification tables, the corners, the two configurations and the pending list |
-| `review/` | the configuration of the runs outside CI, with the crossed corners, and the HD3 analysis script |
-| `doc/` | the design review table, the crossings record, the notes on design failures and the layout picture |
+| `review/` | the configurations of the runs outside CI (crossed corners, datasheet curves) and the HD3 analysis script |
+| `doc/` | the datasheet with its plots and plot script, the model's description, the design review table, the crossings record, the notes on design failures and the layout picture |
+
+## 7 Sign-off verdict
+
+`signoff run signoff/elbamp.toml` ends with SIGNOFF PASS, because every row of the specification
+is met at its corners, both planted faults of the configuration are caught, the locked tables
+equal the lock, and `signoff/pending` is empty. Only SIGNOFF PASS is signed off. The verdict
+holds for the netlists that the configuration simulates, which are the extracted core and the
+schematics of the bias block, the buffers and the network with estimated wire loads, so the
+drawing of those blocks is the remaining step before the channel as a whole is signed off on its
+layout. The stretch rows are printed and gate nothing. Both are met (hd3_typical -106.4 dBc and
+dynamic_range 72.0 dB).
+
+The run also applies each planted fault of `tests/faults/` to a copy of the project and reruns its
+row, which must fail: the buffer's Miller capacitor returned to vss (pm_buffer), and the bias
+block's mirror to the core entered 0.8 um wide instead of 8 um, which starves the OTA and raises
+the model's HD3 past its limit through the block runs (hd3_model).
+`signoff run signoff/elbamp_core.toml` judges the drawn core alone (DRC, LVS, the extracted
+function at the five corners and the crossed-drains layout fault) and ends with SIGNOFF PASS.

@@ -155,8 +155,12 @@ reasons:
 
 The remainder is smooth. It rises by 11.0 dB from 1.0 Vpp to 2.05 Vpp at tt and by 6.4 dB from
 2.05 Vpp to 3.0 Vpp, close to the 12.5 dB and 6.6 dB of a cubic law, and somewhat faster at
-slow_hot. It lies outside the buffers and the rppd network, so it comes from the core (the OTA
-stages or the CMFB), but no run isolated it. For the channel model this means that the buffer input
+slow_hot. It lies outside the buffers' transfer and the rppd network. Two scratch runs made later
+for the channel model isolated it at tt and 2.05 Vpp (`doc/model.md`, section 2). With ideal
+followers in place of the buffers HD3 is -111.6 dBc, and with ideal followers that still carry the
+buffers' inputs as loads on the OTA outputs it is -106.1 dBc, so most of the remainder is the
+buffers' nonlinear input capacitance acting on the OTA outputs, and the rest comes from the core.
+For the channel model this means that the buffer input
 stage must be a gm(v) curve driven by the Miller current, swept over the whole output swing (0.5 V
 to 2.7 V for 3 Vpp with the offset, wider than the 0.75 V to 2.25 V of `buffer_gm`), and that no
 polynomial in the output amplitude can reproduce the channel HD3. A check at 2.05 Vpp and tt falls

@@ -105,3 +105,27 @@ The startup deck first read the ibias source's current as `@ibias_late[c]`, whic
 gives as 0 for a PWL current source, so the post saw no ibias step. It reads
 `@ibias_late[current]` now, and the post fails a run whose written moment of the last stimulus
 disagrees with the recorded supply and ibias.
+
+## 11 Core fixture of the model latched high
+
+The first core run of the channel model closed the OTA's loop for DC through inductors from each
+output to the opposite input, with nothing else setting the inputs' common mode. Its operating
+point at tt put both outputs and both inputs at 3.30 V, the latched state of design review DR4,
+because the inputs followed the outputs up and the PMOS pair stopped. The fix closes the DC loop
+through 30 kOhm and 3 kOhm resistors from the outputs and from a mid-supply source, the
+channel's own ratio, so the inputs stay near 1.65 V whatever the outputs do. A 1 MH inductor in
+series with each feedback resistor keeps the fixture off the OTA outputs above 10 Hz. The run then
+gave 1.653 V at the outputs and 1.650 V at the inputs (`benches/model/core_ac.sp`, tt).
+
+## 12 Model buffer check 4.5 dB off
+
+With the buffer's omega_u taken from the open-loop gain at 1 MHz (the method of `buffer_gm`),
+the model gave -87.5 dBc for one follower at 200 kHz on 50 pF, against -92.1 dBc from the
+transistor transient of the same follower at tt, although the fundamental of the error agreed
+within 0.2 %. The open-loop run misses the loads that the closed follower puts on its input
+stage, which lower omega_u by up to 1.3 % near the upper pair handover (2.15 V to 2.3 V), where
+the 2 Vpp swing with the offset ends. Reading omega_u from the quadrature part of the closed
+follower's error at 1 MHz brought the model to -90.9 dBc, and reading it at the tone frequency
+(200 kHz) to -92.06 dBc, 0.01 dB from the transistors. The model bench now uses the closed
+follower at 200 kHz (`benches/model/buffer_input.sp`), which also halves the run, since one
+instance replaces two.

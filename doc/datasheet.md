@@ -1,0 +1,193 @@
+# elbamp datasheet
+
+elbamp is the baseband amplifier channel (I or Q) of a 300 MHz homodyne receiver on IHP SG13G2.
+It takes the differential output of the mixer's RC filter, amplifies it by 10 (20.0 dB) and drives
+2 Vpp differential into 50 pF per output, while it carries up to 50 mV of differential DC offset
+from LO self-mixing. Every device is sg13_hv, and the channel works from 3.0 V to 3.6 V and from
+-40 C to 85 C. A receiver places two instances, one for I and one for Q, beside the mixer.
+
+## 1 Design
+
+The channel is a resistive-feedback amplifier. A fully differential two-stage Miller OTA with a
+PMOS input pair and nulling-resistor compensation sets the gain through rppd resistors
+(R1 = 3.0 kOhm, R2 = 30 kOhm, with C2 = 0.29 pF across R2). Each OTA output drives a unity-gain
+rail-to-rail class-AB buffer whose common-source push-pull output is biased by a floating current
+source, and the feedback is taken from the buffer outputs, so the buffers sit inside the loop. A
+continuous-time CMFB with resistive sensing and its own error pair holds the outputs at vdd/2. A
+mirror block hands the 10 uA bench current to the core and to each buffer.
+
+```
+               elbamp_network            elbamp_core                  elbamp_buffer x2
+  inp --R1--+-- sump --+                                       oap  +-------------+
+            |          +-- elbamp_ota: PMOS pair, Miller  ---------->| unity gain  +--+--> outp
+  inn --R1--+-- sumn --+   second stages, Cc + Rz a side  ---------->| class AB    +--+--> outn
+            |                     ^                         oan  +-------------+  |
+            |                     +-- elbamp_cmfb <-- rppd sense <----------------+
+            +------- R2 || C2 (outn to sump, outp to sumn) <-----------------------+
+  ibias --> elbamp_bias --> 10 uA to the core and to each buffer
+```
+
+The core (elbamp_ota and elbamp_cmfb) is drawn. The bias block, the buffers and the feedback
+network are schematics with estimated wire loads, and so are the routes between the blocks.
+
+## 2 Pins
+
+The cell `elbamp` has the pins below, in this order.
+
+| Pin | Type | Description |
+|---|---|---|
+| vdd | supply | 3.0 V to 3.6 V |
+| vss | ground | 0 V |
+| inp, inn | analog input | from the mixer's RC filter, common mode near vdd/2, into R1 = 3.0 kOhm each to a virtual ground |
+| outp, outn | analog output | 2 Vpp differential plus the amplified offset, common mode vdd/2, 10 pF to 50 pF each |
+| ibias | bias input | 10 uA, sunk into the cell |
+
+## 3 Operating conditions
+
+The channel is specified and simulated under the conditions below.
+
+| Parameter | Range |
+|---|---|
+| Supply vdd | 3.0 V to 3.6 V (3.3 V typical) |
+| Temperature | -40 C to 85 C (27 C typical) |
+| Bias current ibias | 10 uA (8 uA to 12 uA in the crossings of section 8) |
+| Load | 10 pF to 50 pF from each output to vss |
+| Source | mixer RC filter, 1 kOhm rppd and 10 pF per side, common mode vdd/2 plus or minus 0.3 V |
+| Input offset | up to 50 mV differential at the pins |
+
+The five corners of every table are tt (3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, -40 C and
+85 C) and fast_cold and fast_hot (ff, 3.6 V, -40 C and 85 C), each with typical passives.
+
+## 4 Electrical characteristics
+
+The table gives every row of the specification at the five corners. The transistor figures come
+from `signoff run signoff/elbamp.toml` on commit e5e460d, in which the core is its extracted
+layout with capacitance only and the bias block, buffers and network are schematics with
+estimated wire loads (the column "Netlist" calls this "extracted core"). The model rows come from
+the `model` bench of the same run, at tt only, where the specification compares the model with the
+transistors. Each phase margin is the worse of 10 pF and 50 pF, and each startup figure is the
+worst of three starts counted from the last stimulus.
+
+| Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|---|---|
+| Transient gain at 100 kHz, 50 mV offset | 19.6 dB to 20.4 dB | 19.995 dB | 19.995 dB | 19.993 dB | 19.997 dB | 19.995 dB | extracted core |
+| Gain at 100 kHz (AC) | 19.6 dB to 20.4 dB | 19.995 dB | 19.995 dB | 19.993 dB | 19.997 dB | 19.995 dB | extracted core |
+| -3 dB bandwidth, 50 pF | at least 2 MHz | 4.06 MHz | 3.97 MHz | 3.09 MHz | 5.57 MHz | 4.29 MHz | extracted core |
+| HD3, 200 kHz, 2.05 Vpp, 50 mV offset, 50 pF | at most -66 dBc | -106.4 dBc | -95.8 dBc | -92.6 dBc | -111.1 dBc | -99.5 dBc | extracted core |
+| Input noise, 10 kHz to 2 MHz, at 85 C | at most 35 uVrms | 22.3 uVrms | 23.1 uVrms | 23.1 uVrms | 21.4 uVrms | 21.4 uVrms | extracted core |
+| Phase margin, differential loop | at least 55 deg | 77.4 deg | 79.9 deg | 78.3 deg | 76.7 deg | 75.2 deg | extracted core |
+| Phase margin, common-mode loop | at least 50 deg | 65.7 deg | 69.8 deg | 67.0 deg | 64.1 deg | 60.5 deg | extracted core |
+| Phase margin, buffer loop | at least 50 deg | 70.0 deg | 75.1 deg | 72.7 deg | 65.9 deg | 65.2 deg | extracted core |
+| Startup after the supply ramp | at most 50 us | 0.91 us | 0.92 us | 0.97 us | 0.85 us | 0.97 us | extracted core |
+| Input offset sigma, 30 samples, untrimmed | at most 2 mV | 0.45 mV | | | | | extracted core |
+| Power at 3.3 V, 27 C | at most 15 mW | 8.59 mW | | | | | extracted core |
+| HD3 at tt (stretch) | at most -72 dBc | -106.4 dBc | | | | | extracted core |
+| HD3 from the model's long record | at most -66 dBc | -105.4 dBc | | | | | model |
+| Model against transistors, HD3 | at most 2 dB | 1.02 dB | | | | | model |
+| Dynamic range over 2 MHz, 2 Vpp (stretch) | at least 70 dB | 72.0 dB | | | | | model |
+
+The specification gives the offset row on the schematic. The channel's configuration simulates
+every row with the drawn core, so the offset figure is that of the extracted core, with the
+mismatch of every device of the channel drawn from the kit's statistical models (seeds 1 to 30).
+The same run catches the three planted faults of the project: a buffer Miller capacitor returned
+to vss (pm_buffer), crossed drains in the core's layout (LVS of `signoff/elbamp_core.toml`), and
+the bias block's mirror to the core entered at a tenth of its width (hd3_model).
+
+## 5 Typical curves
+
+Each picture is drawn by `doc/plots.py` from the run folders of `make plots` and `make hd3-sweep`,
+with the drawn core extracted and the other blocks as schematics, and the model curves from the
+`model_sweep` bench. The transistor runs were made on the circuits of commit 137a803, which the
+later commits leave unchanged, and the model curves on commit e5e460d.
+
+![Gain and phase](plots/gain_phase.png)
+
+Gain and phase from the pins to the outputs on 50 pF at the five corners (`ac`). The -3 dB
+bandwidth is lowest at slow_hot (3.09 MHz).
+
+![HD3 against amplitude](plots/hd3_amplitude.png)
+
+HD3 at 200 kHz against the output swing with 50 mV of offset, transistors at tt and slow_hot
+(`hd3_sweep`) and the model at tt. HD3 follows the buffers' input-pair handover and is not a power
+law of the amplitude (`doc/crossings.md`, section 2). The model is within 1.7 dB of the
+transistors at every amplitude from 0.2 Vpp to 3.0 Vpp.
+
+![HD3 against frequency](plots/hd3_frequency.png)
+
+HD3 at 2.05 Vpp with 50 mV of offset against the tone frequency at tt (`hd3_frequency`) and from
+the model. Above 200 kHz HD3 rises with the Miller currents, to -67.8 dBc at 1 MHz, and the model
+follows within 2.1 dB. Below 200 kHz the transistor figure falls more slowly than the model's
+(-117.3 dBc against -133.5 dBc at 40 kHz), which shows a part that does not fall with frequency
+and that the model does not carry.
+
+![Input noise](plots/noise.png)
+
+Input-referred noise density with the pins driven from zero impedance, at tt and 27 C
+(19.6 uVrms from 10 kHz to 2 MHz) and at 85 C (22.3 uVrms) (`noise`).
+
+![Return ratios](plots/return_ratio.png)
+
+Return ratios of the differential, common-mode and buffer loops at tt with 10 pF and 50 pF and no
+input offset (`stb_differential`, `stb_common_mode`, `stb_buffer`, buffer p side).
+
+![Step response](plots/step.png)
+
+Response to a 0.2 V differential step at the pins (2 V at the output) through the mixer source on
+50 pF at tt (`step`). The slower edge slews at 17.4 V/us from 10 % to 90 % and settles to 1 % in
+233 ns. The 10 % to 90 % time of 92 ns is close to that of the small-signal bandwidth, so the step
+is hardly limited by slewing.
+
+## 6 Channel model
+
+The model carries the channel's gain, poles and zero, its nonlinearity and its noise in the time
+domain, with every parameter from block runs at the corner being run. It is described in
+`doc/model.md`. At tt its HD3 at the hd3 row's condition is -105.4 dBc against -106.4 dBc from the
+transistors of the same bench. One buffer alone on 50 pF at 200 kHz is matched within
+0.19 dB. The dynamic range over 2 MHz referred to 2 Vpp is 72.0 dB, with the model's own
+input noise of 17.4 uVrms from 10 kHz to 2 MHz. That figure is taken with the mixer's 1 kOhm
+source in place, while the noise row drives the pins from zero impedance, which gives the OTA a
+higher noise gain.
+
+## 7 Offset and mismatch
+
+There is no offset calibration, and every offset figure is untrimmed. The 50 mV of input offset
+that the mixer leaves is amplified with the signal to 0.5 V at the output, and the channel keeps
+its swing and its HD3 with it. The channel's own input offset has a sigma of 0.45 mV over 30
+fixed-seed mismatch samples at tt (`offset`), against the limit of 2 mV. The input pair is drawn
+as a common-centroid array with dummies, and the first-stage loads are interdigitated.
+
+## 8 Crossings
+
+The shortest bench of each block was run at the crossings that the specification's ranges allow
+(supply against temperature and process, passives crossed against transistors, the mixer's
+common mode moved by 0.3 V, and ibias at 8 uA and 12 uA), and every figure met its row. The
+closest were the common-mode margin of 57.9 deg at fast_hot with 8 uA and a buffer-loop gain
+margin of 5.5 dB at ff, -40 C with wcs passives on 10 pF, which has no row. `doc/crossings.md`
+records every run.
+
+## 9 Layout
+
+The core is drawn in Magic from the kit's generators by `layout/elbamp_core.tcl` and measures
+224 um by 139 um (31069 um2). It has zero DRC errors and matches its schematic in LVS
+(`signoff run signoff/elbamp_core.toml`). The floorplan is symmetric about the input pair, which
+is a common-centroid array with dummies in its own well.
+
+![Core layout](elbamp_core_layout.png)
+
+## 10 Changes from the source design
+
+The architecture follows the baseband stage of J. Anders, P. SanGiorgio and G. Boero, "A fully
+integrated IQ-receiver for NMR microscopy", Journal of Magnetic Resonance 209 (2011), section 2.2,
+with the split of amplification from load driving that its section 6 proposes. The changes are
+these:
+- The supply is 3.0 V to 3.6 V on thick-oxide sg13_hv devices.
+- The buffers are rail-to-rail class-AB followers with common-source outputs, because a follower
+  output cannot swing 0.75 V from the common mode at 3.0 V.
+- The load is 50 pF per output in place of a cable.
+
+## 11 Open items
+
+The bias block, the buffers and the feedback network are not drawn, so their wiring is an
+estimate. The buffer-loop gain margin of 5.5 dB at ff, -40 C with wcs passives has no row and is
+to be checked again once the buffer is drawn. The model holds the outputs' common mode fixed and
+has no frequency-independent distortion part, as stated in section 5 and in `doc/model.md`.
