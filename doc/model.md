@@ -50,8 +50,8 @@ The model was brought up in three steps, each against a transistor run at tt wit
 extracted and the other blocks as schematics. The figures below are from the `model` bench of
 `signoff run signoff/elbamp.toml` on commit e5e460d and from the `model_sweep` bench of
 `review/datasheet.toml` on the same commit, whose amplitude sweep is set beside the `hd3_sweep`
-runs of the crossings record. Over the whole sweep, 0.2 Vpp to 3.0 Vpp, the model is within
-1.7 dB of the transistors.
+runs of the crossings record. The sweep's records hold 2^14 samples each. Over the whole sweep,
+0.2 Vpp to 3.0 Vpp, the model is within 1.7 dB of the transistors.
 
 | Step | Transistors | Model | Difference | Run |
 |---|---|---|---|---|
@@ -64,9 +64,10 @@ The first step failed at first by 4.5 dB, because omega_u was read from the open
 misses the loads of the closed follower on its input stage (`doc/failures.md`, note 12). The
 buffer runs then took an ideal 10 uA reference, and the channel figures were -107.8 dBc (1.40 dB
 from the transistors). Since the block runs take their reference from the bias block, as the
-channel does, the follower runs at its real current and the figures are those of the table. The
-buffer's harmonics agree in magnitude (HD2, HD3 and HD5 of the error within 0.2 dB) and differ in
-phase by 10 deg to 20 deg, a lag that the quasi-static gm(v) does not carry.
+channel does, the follower runs at its real current and the figures are those of the table. In
+the run with the ideal reference the buffer's harmonics agreed in magnitude (HD2, HD3 and HD5 of
+the error within 0.2 dB) and differed in phase by 10 deg to 20 deg, a lag that the quasi-static
+gm(v) does not carry.
 
 At the full amplitude the buffers' share of HD3 passes through a null, and the figure is set by
 the buffers' nonlinear input capacitance loading the OTA outputs (0.16 pF at mid-supply, with
@@ -80,12 +81,14 @@ place (scratch decks on the extracted core at tt, not committed). The model carr
 The distortion fault of the project (`tests/faults/core_bias_width.patch`) enters the bias block's
 mirror to the core, MN1, as 0.8 um wide instead of 8 um. The model sees it because its core runs
 take their reference from the bias block as the channel does. The table gives the model and the
-transistors at tt for that width and for milder ones, from scratch runs on patched netlists (the
-model on a 4096-sample record of 7 periods, the transistors by the hd3 deck).
+transistors at tt for that width and for milder ones. The design and the fault are the `model`
+bench of `signoff run signoff/elbamp.toml` on commit e5e460d and its fault run. The widths between
+come from scratch runs on patched netlists, with the model's core taken from the patched runs, its
+buffer curves from the earlier run with the ideal reference, and a 4096-sample record of 7 periods.
 
 | MN1 width | Transistor HD3 | Model HD3 | Transistor swing |
 |---|---|---|---|
-| 8 um (design) | -106.4 dBc | -107.8 dBc | 2.053 Vpp |
+| 8 um (design) | -106.4 dBc | -105.4 dBc | 2.053 Vpp |
 | 2 um | -77.3 dBc | -76.6 dBc | 2.045 Vpp |
 | 1.6 um | -73.3 dBc | -72.7 dBc | 2.042 Vpp |
 | 1 um | -65.8 dBc | -65.2 dBc | 2.032 Vpp |
@@ -102,11 +105,11 @@ left the output stage at 46 % to 65 % of its idle.
 
 The model holds the common mode of the OTA outputs fixed, so it carries no CMFB dynamics and no
 conversion from common mode to differential. Its buffer is a quasi-static integrator with a static
-output stage, so it does not carry the buffer loop's own phase margin, and a buffer that rings or
-oscillates in the transistors does not do so in the model (section 3). Its HD2 is therefore not a figure of the channel
-(-106.5 dBc from the model against -99.6 dBc from transistors at 2.05 Vpp). The buffer's input
-stage is quasi-static, as stated above. The OTA half circuit has three nodes and matches the
-gain and output-impedance runs within 3.4 dB up to 300 MHz, the largest error lying at the top of
-that band. Below 200 kHz the transistors show a distortion part that does not fall with frequency
-and that the model does not carry (-117.3 dBc against -133.5 dBc at 40 kHz, `make plots`). The
-figures of the model are for tt only, where the specification compares it with the transistors.
+output stage, without the nulling resistor and the inner poles of the real loop, and a buffer that
+rings or oscillates in the transistors does not do so in the model (section 3). The model's HD2 is not taken
+as a figure of the channel, since the model has no common-mode path. The OTA half circuit has three
+nodes and matches the gain and output-impedance runs within 3.4 dB up to 300 MHz, the largest error
+lying at the top of that band. Below 200 kHz the transistors show a distortion part that does not
+fall with frequency and that the model does not carry (-117.3 dBc against -133.5 dBc at 40 kHz,
+`make plots`). The figures of the model are for tt only, where the specification compares it with
+the transistors.
