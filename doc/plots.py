@@ -17,22 +17,24 @@ import numpy as np
 
 from elbamp import measure
 from elbamp.measure import MeasureError
-from elbamp.post import RUN_DECK, SETTLE_SHARE, STEP_SHARES, deck_parameter, step_edges
+from elbamp.post import (RUN_DECK, SETTLE_SHARE, STEP_SHARES, bench_hd3, deck_parameter,
+                         step_edges)
 from elbamp.rawfile import read_vectors
 
-CORNERS    = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
-SWEEP      = ("tt", "slow_hot")
-NOISE_RUNS = {"tt, 27 C": "tt_temp_27.0", "tt, 85 C": "tt_temp_85.0"}
-LOOPS      = {"stb_differential": ("differential", "stb_differential_0.raw"),
-              "stb_common_mode":  ("common mode",  "stb_common_mode_0.raw"),
-              "stb_buffer":       ("buffer p",     "stb_buffer_p_0.raw")}
-GAIN       = 10.0
-MIN_STEP   = 1.9      # V, as the step bench's post
-HD3_LIMIT  = -66.0    # dBc
-WIDE       = (6.0, 3.5)
-TALL       = (6.0, 4.5)
-DPI        = 100
-EDGE_SPAN  = (-0.2e-6, 0.8e-6)    # window around each step edge
+CORNERS       = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+SWEEP         = ("tt", "slow_hot")
+NOISE_RUNS    = {"tt, 27 C": "tt_temp_27.0", "tt, 85 C": "tt_temp_85.0"}
+LOOPS         = {"stb_differential": ("differential", "stb_differential_0.raw"),
+                 "stb_common_mode":  ("common mode",  "stb_common_mode_0.raw"),
+                 "stb_buffer":       ("buffer p",     "stb_buffer_p_0.raw")}
+GAIN          = 10.0
+MIN_STEP      = 1.9      # V, as the step bench's post
+SWEEP_MIN_VPP = 0.15     # Vpp, as the hd3_sweep bench's post
+HD3_LIMIT     = -66.0    # dBc
+WIDE          = (6.0, 3.5)
+TALL          = (6.0, 4.5)
+DPI           = 100
+EDGE_SPAN     = (-0.2e-6, 0.8e-6)    # window around each step edge
 
 
 # ---------------------------------------------------------------------------
@@ -78,17 +80,15 @@ def read_model(folder, name, columns):
 
 
 def third_harmonic(folder):
-    """Tone, output swing (Vpp) and HD3 (dBc) of one hd3 run."""
+    """Tone, output swing (Vpp) and HD3 (dBc) of one hd3 run, by the hd3 post."""
+    options = argparse.Namespace(frequency=None, frequency_param="fsig",
+                                 min_vpp=SWEEP_MIN_VPP, offset_mv=None)
     try:
         frequency = deck_parameter(folder / RUN_DECK, "fsig")
-        data = read_vectors(folder / "hd3.raw", ("time", "vout"))
-        step = measure.uniform_step(data["time"])
-        samples, periods = measure.coherent_samples(step, data["time"].size, frequency)
-        amplitude = measure.harmonics(data["vout"][:samples], periods, (1, 3))
-        hd3 = measure.decibels(abs(amplitude[3]) / abs(amplitude[1]))
+        figures = bench_hd3(options, folder, lambda text: None)
     except MeasureError as error:
         raise MeasureError(f"{folder}: {error}") from None
-    return frequency, 2.0 * abs(amplitude[1]), hd3
+    return frequency, figures["out_vpp"], figures["hd3_dbc"]
 
 
 # ---------------------------------------------------------------------------

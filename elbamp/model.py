@@ -37,7 +37,6 @@ class Curve:
         self.high = high
         self.coefficients = coefficients
         self.slope_coefficients = chebyshev.chebder(coefficients) * 2.0 / (high - low)
-        self.widest = (low, high)
 
     @classmethod
     def fit(cls, name, x, y, degree):
@@ -76,9 +75,8 @@ class Curve:
     def integral(self, name, origin):
         """Antiderivative that is zero at origin."""
         coefficients = chebyshev.chebint(self.coefficients) * (self.high - self.low) / 2.0
-        curve = Curve(name, (self.low, self.high), coefficients)
-        return Curve(name, (self.low, self.high),
-                     coefficients - np.eye(coefficients.size)[0] * curve(origin))
+        coefficients[0] -= chebyshev.chebval(self._unit(origin), coefficients)
+        return Curve(name, (self.low, self.high), coefficients)
 
     def to_dict(self):
         return {"domain": [self.low, self.high],
@@ -472,9 +470,9 @@ def noise_record(density, stimulus, seed):
     level = np.zeros(frequency.size)
     level[1:] = density.at(frequency[1:]) * math.sqrt(resolution)
     spectrum = (count / 2) * level * (generator.standard_normal(frequency.size)
-                                      + 1j * generator.standard_normal(frequency.size)) / math.sqrt(2)
+                                      + 1j * generator.standard_normal(frequency.size))
     spectrum[-1] = spectrum[-1].real
-    return np.fft.irfft(spectrum * math.sqrt(2), n=count)
+    return np.fft.irfft(spectrum, n=count)
 
 
 # ---------------------------------------------------------------------------
