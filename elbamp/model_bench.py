@@ -35,6 +35,7 @@ FIT_BAND    = (100.0, 300e6)
 OSDI        = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ROW         = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 PRINTED     = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+INPUT_STEP  = 0.01         # V between the rows of buffer_input.sp
 
 # datasheet sweeps, the amplitudes of make hd3-sweep and the tones of make plots
 SWEEP_PEAKS = (6.68e-3, 16.7e-3, 26.7e-3, 33.4e-3, 43.4e-3, 53.5e-3, 68.5e-3, 80.2e-3,
@@ -84,13 +85,16 @@ class Runner:
             # the drawn core names its inner nets by their path, joined by _
             text = text.replace("xcore.xota.drv", "xcore.xota_drv")
         (self.folder / f"{name}.sp").write_text(text)
+        # ngspice writes its notes to stderr unbuffered, which can split a
+        # printed line of stdout, so the two streams go to their own files
         log = self.folder / f"{name}.log"
-        with open(log, "w") as handle:
+        notes = self.folder / f"{name}.err"
+        with open(log, "w") as output_file, open(notes, "w") as notes_file:
             result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
-                                    stdout=handle, stderr=subprocess.STDOUT)
+                                    stdout=output_file, stderr=notes_file)
         output = log.read_text(errors="replace")
-        failed = [line for line in output.splitlines()
-                  if re.match(r"\s*(error|fatal)", line, re.I)]
+        failed = [line for text in (output, notes.read_text(errors="replace"))
+                  for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
         if result.returncode != 0 or failed:
             raise ModelError(f"{name}.sp failed in {self.folder}: "
                              f"{failed[0] if failed else 'exit ' + str(result.returncode)}")
@@ -221,7 +225,11 @@ def buffer_parameters(runner):
     log = runner.deck("buffer_input")
     rows = np.array(ROW.findall(log), dtype=float)
     if rows.shape[0] < 200:
-        raise ModelError(f"buffer_input printed {rows.shape[0]} rows, not 231")
+        raise ModelError(f"buffer_input printed {rows.shape[0]} rows, fewer than 200")
+    gaps = np.flatnonzero(np.abs(np.diff(rows[:, 0]) - INPUT_STEP) > INPUT_STEP / 10)
+    if gaps.size:
+        raise ModelError(f"buffer_input has no row between {rows[gaps[0], 0]} V and "
+                         f"{rows[gaps[0] + 1, 0]} V")
     unsettled = np.abs(rows[:, 3]) > 50e-3
     if np.any(unsettled):
         raise ModelError(f"buffer_input: no settled point at {rows[unsettled, 0]} V")
@@ -271,7 +279,6 @@ def channel_hd3(runner):
     deck = deck.replace(".include ../spice/elbamp.spice",
                         f".include header.spice\n.include cells.spice\n"
                         f".include {ROOT / 'spice' / 'elbamp.spice'}")
-    (runner.path("run.sp")).write_text(deck)
     runner.deck("run", deck)
     options = argparse.Namespace(frequency=TONE, frequency_param=None, min_vpp=2.0,
                                  offset_mv=None)
@@ -288,8 +295,8 @@ def channel_hd3(runner):
 def sweep(channel, folder, offset, peak):
     """HD3 against amplitude and frequency on shorter coherent records."""
     rows = ["vpp,hd3_dbc"]
+    stimulus = model.Stimulus(TONE, odd_periods(TONE), SWEEP_BITS, SETTLE)
     for level in SWEEP_PEAKS:
-        stimulus = model.Stimulus(TONE, odd_periods(TONE), SWEEP_BITS, SETTLE)
         hd3_dbc, fundamental = model.third_harmonic(
             channel.record(stimulus, offset, level), stimulus.periods)
         rows.append(f"{2 * fundamental:.5f},{hd3_dbc:.3f}")

@@ -9,7 +9,7 @@ import math
 import numpy as np
 import pytest
 
-from elbamp import model
+from elbamp import model, model_bench
 from elbamp.model import Curve, ModelError
 
 R1    = 3e3
@@ -185,3 +185,31 @@ def test_dynamic_range_of_a_sine_in_known_noise(noise_rms):
     expected = 10 * math.log10(0.5 / in_band)
     assert model.dynamic_range(sine + noise, stimulus, 2e6, 1.0) == pytest.approx(
         expected, abs=0.3)
+
+
+# ---------------------------------------------------------------------------
+# Buffer input rows
+# ---------------------------------------------------------------------------
+
+class InputRows:
+    """Stands in for the bench's runner, giving buffer_input.sp rows only."""
+
+    def __init__(self, levels):
+        self.log = "".join(f"row {level:.2f} 1.14E+08 1.6E-13 -3E-06\n" for level in levels)
+
+    def deck(self, name):
+        if name != "buffer_input":
+            raise LookupError(name)
+        return self.log
+
+
+def test_buffer_rows_without_a_gap_are_taken():
+    levels = np.round(np.arange(0.45, 2.7501, 0.01), 2)
+    with pytest.raises(LookupError, match="buffer_output"):
+        model_bench.buffer_parameters(InputRows(levels))
+
+
+def test_buffer_row_lost_from_the_log_fails():
+    levels = [level for level in np.round(np.arange(0.45, 2.7501, 0.01), 2) if level != 1.09]
+    with pytest.raises(ModelError, match="no row between 1.08 V and 1.1 V"):
+        model_bench.buffer_parameters(InputRows(levels))
