@@ -129,3 +129,13 @@ follower's error at 1 MHz brought the model to -90.9 dBc, and reading it at the 
 (200 kHz) to -92.06 dBc, 0.01 dB from the transistors. The model bench now uses the closed
 follower at 200 kHz (`benches/model/buffer_input.sp`), which also halves the run, since one
 instance replaces two.
+
+## 13 Buffer row lost from the model's log
+
+The `signoff run` of commit e5e460d fitted the buffer's omega_u and C_in to 230 rows of
+`buffer_input.sp` instead of 231. ngspice wrote a gmin-stepping note to stderr in the middle of the
+row at 1.09 V, both streams went to one log, and the split line no longer matched. The bench only
+asked for at least 200 rows, so the fit ran across the gap. The bench now keeps stderr in its own
+file and fails on any gap in the 10 mV grid of rows. The rerun of the `model` bench at tt on commit
+c0719d7 read all 231 rows and gave -105.423 dBc against -105.421 dBc, with model_agreement at
+1.017 dB against 1.018 dB.
