@@ -98,7 +98,7 @@ the bias block's mirror to the core entered at a tenth of its width (hd3_model).
 Each picture is drawn by `doc/plots.py` from the run folders of `make plots` and `make hd3-sweep`,
 with the drawn core extracted and the other blocks as schematics, and the model curves from the
 `model_sweep` bench. The transistor runs were made on the circuits of commit 137a803, which the
-later commits leave unchanged, and the model curves on commit e5e460d.
+later commits leave unchanged, and the model curves on commit c0719d7.
 
 ![Gain and phase](plots/gain_phase.png)
 

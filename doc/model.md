@@ -49,10 +49,10 @@ from 10 kHz to 2 MHz, the noisy record less the clean one, divided by the nomina
 The model was brought up in three steps, each against a transistor run at tt with the drawn core
 extracted and the other blocks as schematics. The figures below are from the `model` bench of
 `signoff run signoff/elbamp.toml` on commit e5e460d and from the `model_sweep` bench of
-`review/datasheet.toml` on the same commit, whose amplitude sweep is set beside the `hd3_sweep`
-runs of the crossings record. That run lost one buffer row of 231 (`doc/failures.md`, note 13),
-and the `model` bench run again with every row on commit c0719d7 gave the same figures to the
-precision of the table. The sweep's records hold 2^14 samples each. Over the whole sweep,
+`review/datasheet.toml` on commit c0719d7, whose amplitude sweep is set beside the `hd3_sweep`
+runs of the crossings record. The signoff run lost one buffer row of 231 (`doc/failures.md`,
+note 13), and the `model` bench run again with every row on commit c0719d7 gave the same figures
+to the precision of the table. The sweep's records hold 2^14 samples each. Over the whole sweep,
 0.2 Vpp to 3.0 Vpp, the model is within 1.7 dB of the transistors.
 
 | Step | Transistors | Model | Difference | Run |
