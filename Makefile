@@ -80,7 +80,7 @@ dr4: netlists venv layout
 # Review runs outside CI, recorded in doc/crossings.md
 # ---------------------------------------------------------------------------
 
-.PHONY: hd3-sweep crossings
+.PHONY: hd3-sweep hd3-frequency crossings crossings-band
 
 REVIEW     = $(RUN) signoff sim review/crossings.toml -j $(JOBS)
 JOBS       = 3
@@ -88,8 +88,10 @@ comma      = ,
 CORNERS    = tt,slow_cold,slow_hot,fast_cold,fast_hot
 PASSIVES   = fast_hot_wcs,fast_cold_wcs,slow_hot_bcs,slow_cold_bcs
 HD3_VPEAK  = 6.68m,16.7m,26.7m,33.4m,43.4m,53.5m,68.5m,80.2m,90.2m,100.2m
-BLOCKS     = tran stb_differential stb_common_mode stb_buffer buffer_gm
-WITH_MIXER = tran stb_differential stb_common_mode stb_buffer
+BLOCKS     = tran stb_differential stb_common_mode stb_buffer buffer_gm hd3_band
+WITH_MIXER = tran stb_differential stb_common_mode stb_buffer hd3_band
+BAND       = stb_differential stb_common_mode stb_buffer hd3_band
+HD3_TONES  = 100k,200k,500k,1Meg,1.5Meg,2Meg
 
 # HD3 against amplitude at the channel and OTA outputs, the buffer gm that
 # explains it, and the hd3 run at 3.0 V with and without the input offset
@@ -101,6 +103,10 @@ hd3-sweep: netlists venv layout
 	$(REVIEW) hd3 --corner tt --at vdd=3.0 --out build/hd3_sweep/offset_50mv
 	$(REVIEW) hd3_zero_offset --corner tt --at vdd=3.0 --at voff=0 --out build/hd3_sweep/offset_0
 
+# HD3 against frequency at 2.05 Vpp, from the band-edge deck
+hd3-frequency: netlists venv layout
+	$(REVIEW) hd3_band --corner tt,slow_hot --at fsig=$(HD3_TONES) --out build/hd3_frequency
+
 # $(call crossing,NAME,OPTIONS,BENCHES) runs each bench into its own folder.
 # A failed run is listed and the others still run, so that every crossing
 # is recorded, and the target fails at the end.
@@ -108,7 +114,10 @@ define crossing
 	@mkdir -p build/crossings/$(1)
 	@for bench in $(3); do \
 	    options="$(2)"; \
-	    case $$bench in stb_*) options="$$options --at cload=10p$(comma)50p";; esac; \
+	    case $$bench in \
+	        stb_*)    options="$$options --at cload=10p$(comma)50p";; \
+	        hd3_band) options="$$options --at fsig=1Meg";; \
+	    esac; \
 	    echo "crossing $(1): signoff sim review/crossings.toml $$bench $$options"; \
 	    $(REVIEW) $$bench $$options --out build/crossings/$(1)/$$bench \
 	        > build/crossings/$(1)/$$bench.log 2>&1 \
@@ -137,6 +146,19 @@ crossings: netlists venv layout
 	$(call crossing,cm_shift,--corner slow_cold --at cm_shift=0.3$(comma)-0.3,startup)
 	$(call crossing,ibias,--corner $(CORNERS) --at ibias=8u$(comma)12u,startup)
 	$(call crossing,late_ibias_1ms,--corner fast_cold --at ramp=1m,startup_slow_ramp)
+	@if [ -s build/crossings/failed ]; then echo "failed runs:"; cat build/crossings/failed; exit 1; fi
+
+# The loops and the 1 MHz tone alone at every crossing, for a change that
+# moves only the band edge and the compensation.
+crossings-band: netlists venv layout
+	@mkdir -p build/crossings
+	@rm -f build/crossings/failed
+	$(call crossing,ff_3v0_85c,--corner fast_hot --at vdd=3.0,$(BAND))
+	$(call crossing,ss_3v6_m40c,--corner slow_cold --at vdd=3.6,$(BAND))
+	$(call crossing,tt_3v0,--corner tt --at vdd=3.0,$(BAND))
+	$(call crossing,passives,--corner $(PASSIVES),$(BAND))
+	$(call crossing,cm_shift,--corner slow_cold --at cm_shift=0.3$(comma)-0.3,$(BAND))
+	$(call crossing,ibias,--corner $(CORNERS) --at ibias=8u$(comma)12u,$(BAND))
 	@if [ -s build/crossings/failed ]; then echo "failed runs:"; cat build/crossings/failed; exit 1; fi
 
 clean:

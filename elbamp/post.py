@@ -20,7 +20,8 @@ OFFSET_MAX_MV     = 50.5
 SWING_MIN_VPP     = 2.0
 COMMON_MODE_LIMIT = 0.1    # V from vdd/2
 AMPLITUDE_LIMIT   = 0.2    # share of the expected output
-HARMONICS         = (1, 2, 3, 5)
+HARMONICS         = (1, 2, 3, 4, 5)
+THD_ORDERS        = (2, 3, 4, 5)
 STEP_SHARES       = (0.1, 0.9)
 SETTLE_SHARE      = 0.01
 LEVEL_TAIL        = 0.05   # share of each level averaged for its value
@@ -133,10 +134,13 @@ def bench_hd3(args, folder, note):
 
     amplitude = measure.harmonics(data["vout"][:samples], periods, HARMONICS)
     fundamental = abs(amplitude[1])
+    distortion = math.sqrt(sum(abs(amplitude[order]) ** 2 for order in THD_ORDERS))
     figures = {
         "hd3_dbc":       measure.decibels(abs(amplitude[3]) / fundamental),
         "hd2_dbc":       measure.decibels(abs(amplitude[2]) / fundamental),
+        "hd4_dbc":       measure.decibels(abs(amplitude[4]) / fundamental),
         "hd5_dbc":       measure.decibels(abs(amplitude[5]) / fundamental),
+        "thd_dbc":       measure.decibels(distortion / fundamental),
         "out_vpp":       2.0 * fundamental,
         "pin_offset_mv": 1e3 * float(np.mean(data["vin"][:samples])),
     }

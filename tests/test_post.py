@@ -61,14 +61,17 @@ write ac.raw vout vin
 """
 
 
-def hd3_deck(amplitude=1.2, hd2_dbc=-70.0, hd3_dbc=-66.0, stop="50u", offset=0.05):
+def hd3_deck(amplitude=1.2, hd2_dbc=-70.0, hd3_dbc=-66.0, stop="50u", offset=0.05,
+             hd4_dbc=None):
     second = amplitude * 10 ** (hd2_dbc / 20)
     third = amplitude * 10 ** (hd3_dbc / 20)
+    fourth = 0.0 if hd4_dbc is None else amplitude * 10 ** (hd4_dbc / 20)
     return f"""hd3 bench stand-in
 vpin in 0 dc {offset} sin({offset} 0.12 200k)
 vfirst a 0 sin(0 {amplitude} 200k 0 0 15)
 vsecond b a sin(0 {second:.9e} 400k 0 0 70)
-vthird out b sin(0 {third:.9e} 600k 0 0 30)
+vthird c b sin(0 {third:.9e} 600k 0 0 30)
+vfourth out c sin(0 {fourth:.9e} 800k 0 0 50)
 rload out 0 1k
 .control
 tran 5n {stop} 0 5n
@@ -258,6 +261,15 @@ def test_hd3_planted_harmonics(simulate, post, hd3_dbc):
     assert result.figures["hd5_dbc"] < -120.0
     assert result.figures["out_vpp"] == pytest.approx(2.4, abs=1e-3)
     assert result.figures["pin_offset_mv"] == pytest.approx(50.0, abs=0.01)
+
+
+# HD2 -70, HD3 -60 and HD4 -76 dBc add in power to -59.488 dBc of THD
+def test_hd3_total_distortion(simulate, post):
+    simulate(hd3_deck(hd3_dbc=-60.0, hd4_dbc=-76.0))
+    result = post("hd3", "--frequency", "200e3")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["hd4_dbc"] == pytest.approx(-76.0, abs=0.1)
+    assert result.figures["thd_dbc"] == pytest.approx(-59.488, abs=0.05)
 
 
 def test_hd3_non_coherent_record_fails(simulate, post):

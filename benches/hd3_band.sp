@@ -1,0 +1,53 @@
+elbamp third harmonic at the band edge
+* ---------------------------------------------------------------------------
+* hd3_band.sp  HD3 at 1 MHz and 2 MHz, 2 Vpp output on 50 pF
+* ---------------------------------------------------------------------------
+.include ../spice/elbamp.spice
+.include mixer.inc
+
+.param voff     = 66.8m
+.param vpeak    = 68.5m
+.param fsig     = 1Meg
+.param ibias    = 10u
+.param cm_shift = 0
+
+* supply and bias
+Vdd   vdd   0     {vdd}
+Ibias vdd   ibias {ibias}
+
+* mixer, 50 mV at the pins
+Vcm   vcm   0     {vdd/2+cm_shift}
+Vsp   srcp  vcm   sin({voff/2}  {vpeak}  {fsig})
+Vsn   srcn  vcm   sin({-voff/2} {-vpeak} {fsig})
+Xmp   srcp  inp   0 mixer
+Xmn   srcn  inn   0 mixer
+
+* channel and loads
+Xdut  vdd 0 inp inn outp outn ibias elbamp
+Cp    outp  0     50p
+Cn    outn  0     50p
+
+* The closed-loop gain falls towards the band edge, so a first run reads
+* the output swing over one period after 2 us and the source is scaled to
+* 2.05 Vpp before the record is made. The record holds 20 us after 4 us of
+* settling at 1 ns a sample, a whole number of periods of every multiple of
+* 50 kHz.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
+.control
+save v(outp) v(outn) v(inp) v(inn)
+let level_stop = 2u + 1 / @vsp[sin][2]
+tran 1n $&level_stop 2u 1n
+let vout = v(outp) - v(outn)
+meas tran level_high max vout
+meas tran level_low  min vout
+let level_peak = @vsp[sin][1] * 2.05 / (level_high - level_low)
+alterparam vpeak = $&level_peak
+reset
+
+tran 1n 24u 4u 1n
+let vout = v(outp) - v(outn)
+let vin  = v(inp) - v(inn)
+linearize vout vin
+write hd3.raw vout vin
+.endc
+.end
