@@ -55,8 +55,10 @@ The channel is specified and simulated under the conditions below.
 | Source | mixer RC filter, 1 kOhm rppd and 10 pF per side, common mode vdd/2 plus or minus 0.3 V |
 | Input offset | up to 50 mV differential at the pins |
 
-The five corners of every table are tt (3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, -40 C and
-85 C) and fast_cold and fast_hot (ff, 3.6 V, -40 C and 85 C), each with typical passives.
+The five corners of every table are tt (3.3 V, 27 C, typical passives), slow_cold and slow_hot
+(ss, 3.0 V, -40 C and 85 C, with the worst-case wcs models of resistors, capacitors and HBTs) and
+fast_cold and fast_hot (ff, 3.6 V, -40 C and 85 C, with the best-case bcs models). The crossings
+of section 8 add the passives crossed against the transistors.
 
 ## 4 Electrical characteristics
 
