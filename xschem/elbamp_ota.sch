@@ -39,21 +39,21 @@ C {devices/lab_pin.sym} 660 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {fixed-load diode,
 2 uA a 5/4 finger} 600 50 0 0 0.18 0.18 {}
 T {first stage} 0 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPtail l=1u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPtail l=1u w=640u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l13 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {8 units, 80 uA,
-saturates near 0.14 V so the
-pair reaches 1.85 V at slow_cold} -40 350 0 0 0.18 0.18 {}
+T {16 units, 160 uA, twice the old tail
+so the Miller current is a smaller
+share of it (HD3 at 1 MHz)} -40 350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 300 0 0 {name=MPinp l=1u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 330 0 1 {name=l17 sig_type=std_logic lab=drvp}
 C {devices/lab_pin.sym} 300 300 0 0 {name=l18 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 340 270 0 1 {name=l19 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 340 300 0 1 {name=l20 sig_type=std_logic lab=tail}
 T {400 um2 for 0.3 mV sigma,
-gm/Id 16 at 40 uA, own n-well
+gm/Id 14 at 80 uA, own n-well
 tied to the tail against body effect} 280 350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 300 0 0 {name=MPinn l=1u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 330 0 1 {name=l21 sig_type=std_logic lab=drvn}
@@ -62,29 +62,29 @@ C {devices/lab_pin.sym} 660 270 0 1 {name=l23 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 660 300 0 1 {name=l24 sig_type=std_logic lab=tail}
 T {matched to MPinp,
 common-centroid when drawn} 600 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 300 0 0 {name=MNfixp l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 300 0 0 {name=MNfixp l=4u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 270 0 1 {name=l25 sig_type=std_logic lab=drvp}
 C {devices/lab_pin.sym} 940 300 0 0 {name=l26 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 980 330 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 300 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {fixed load 16 uA, 40 % of the side,
+T {fixed load 64 uA, 80 % of the side,
 so stage 2 turns on with
 the CMFB off (start-up)} 920 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 300 0 0 {name=MNfixn l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 300 0 0 {name=MNfixn l=4u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 270 0 1 {name=l29 sig_type=std_logic lab=drvn}
 C {devices/lab_pin.sym} 1260 300 0 0 {name=l30 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1300 330 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 300 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {as MNfixp} 1240 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=MNcmp l=4u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=MNcmp l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l33 sig_type=std_logic lab=drvp}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l34 sig_type=std_logic lab=vcmn}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {CMFB load 24 uA, 60 % of the side,
-L 4 um for low load noise
-and 0.3 mV matching} 1560 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 300 0 0 {name=MNcmn l=4u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {CMFB load 16 uA, 20 % of the side:
+at 24 uA the CM loop crossed at 3.4 MHz
+with 51 deg at fast_hot, at 16 uA 2.4 MHz} 1560 350 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 300 0 0 {name=MNcmn l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 270 0 1 {name=l37 sig_type=std_logic lab=drvn}
 C {devices/lab_pin.sym} 1900 300 0 0 {name=l38 sig_type=std_logic lab=vcmn}
 C {devices/lab_pin.sym} 1940 330 0 1 {name=l39 sig_type=std_logic lab=vss}
