@@ -12,8 +12,21 @@ load elbamp_core
 # Drawing procs
 # ---------------------------------------------------------------------------
 
+# Everything drawn above y = 25.5 um is lifted by 13.5 um, which opens the
+# second load row between rows C and B. A shape that crosses that line is
+# stretched, so trunks keep their vias. That row is drawn with raw set.
+set raw 0
+
+proc Y {y} {
+    global raw
+    if {!$raw && $y >= 25.5} { return [expr {$y + 13.5}] }
+    return $y
+}
+
 # corners in either order
 proc rect {layer x1 y1 x2 y2} {
+    set y1 [Y $y1]
+    set y2 [Y $y2]
     box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
                [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
@@ -42,7 +55,7 @@ proc mos {name device x y w l nf} {
     global dev
     set cell [kitcell $device w $w l $l nf $nf guard 0 conn_gates 1 \
                   viasrc 90 viadrn 90]
-    getcell $cell child 0 0 parent $x $y
+    getcell $cell child 0 0 parent $x [Y $y]
     set dev($name) [list $x $y $w $l $nf]
 }
 
@@ -110,6 +123,7 @@ proc head {x y} {
 }
 
 proc pin {name layer x y} {
+    set y [Y $y]
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     port make
@@ -152,10 +166,31 @@ foreach y {100 87.5} {
 # vbp gate strap, joined to the drain of the diode MPref
 rect m3 -62.8 92.4 62.8 95.1
 rect m3 -19.0 91.1 -13.2 92.4
+trunk -30 92.4 121.6
+v3 -30 92.4 95.1
+v3 -30 118.9 121.6
 
 rect nwell -65.2 80.0 65.2 107.5
 tap n -64.5 106.2 64.5 106.8
 tap n -64.5  80.7 64.5  81.3
+
+# ---------------------------------------------------------------------------
+# Row A3: second half of the tail, biased by the row A1 well tap
+# ---------------------------------------------------------------------------
+
+mos MPtail_3l sg13_hv_pmos -12.5 114 10 1 16
+mos MPtail_3r sg13_hv_pmos  12.5 114 10 1 16
+foreach name {MPtail_3l MPtail_3r} {
+    drop $name d {*}$upper
+    drop $name s {*}$lower
+    gate $name 1
+}
+
+rect m3 -23.8 114.6 23.8 117.6
+rect m3 -64.5 110.4 64.5 113.4
+rect m3 -31.0 118.9 23.8 121.6
+
+rect nwell -26.5 107.5 26.5 122.5
 
 # ---------------------------------------------------------------------------
 # Row S: CMFB error pair, each in its own well on its source
@@ -217,7 +252,7 @@ tap n -34.0 30.2 34.0 30.8
 # ---------------------------------------------------------------------------
 
 # F is the fixed load on vbn, C the CMFB-steered load on vcmn
-set loads {Cp Fp Cn Cp Fn Fp Cn Cp Fn Cn}
+set loads {Fp Cp Fn Fp Fn Fp Fn Fp Cn Fn}
 set slots {-46.17 -35.91 -25.65 -15.39 -5.13 5.13 15.39 25.65 35.91 46.17}
 foreach unit $loads x $slots {
     set name L$x
@@ -234,8 +269,44 @@ foreach unit $loads x $slots {
 rect m3 -51.0 19.6 51.0 22.0
 rect m3 -51.0 16.8 51.0 19.2
 rect m3 -51.0 14.0 51.0 16.4
-rect m3 -40.5 22.9 40.5 23.6
+rect m3 -50.7 22.9 50.7 23.6
 rect m3 -50.7 12.4 50.7 13.1
+
+# ---------------------------------------------------------------------------
+# Row C2: row C with p and n swapped, so that both rows share one centroid
+# ---------------------------------------------------------------------------
+
+set raw 1
+foreach unit {Fn Cn Fp Fn Fp Fn Fp Fn Cp Fp} x $slots {
+    set name M$x
+    mos $name sg13_hv_nmos $x 31.2 10 4 2
+    drop $name s -1.2 1.2
+    if {[string index $unit 1] eq "p"} {
+        drop $name d 1.6 4.0
+    } else {
+        drop $name d -4.0 -1.6
+    }
+    if {[string index $unit 0] eq "F"} { gate $name 1 } else { gate $name -1 }
+}
+
+rect m3 -51.0 32.8 51.0 35.2
+rect m3 -51.0 30.0 51.0 32.4
+rect m3 -51.0 27.2 51.0 29.6
+rect m3 -51.0 36.1 51.0 36.8
+rect m3 -40.5 25.6 40.5 26.3
+tap p -58.5 37.5 58.5 38.1
+
+# drvp, drvn, vss, vbn and vcmn into the row
+v3 -39 32.8 35.2
+v3  39 27.2 29.6
+v3 -19 25.6 26.3
+foreach x {-44 44} {
+    trunk $x 24.6 38.1
+    v3 $x 30.0 32.4
+    stack $x 37.8
+}
+v3 17.5 36.1 36.8
+set raw 0
 
 # ---------------------------------------------------------------------------
 # Row D: second-stage NMOS and the diode loads
@@ -285,7 +356,7 @@ set bank {
     -30.5 77.5 sourcer -
 }
 foreach {y l left right} $bank {
-    getcell [kitcell rppd w 1 l $l bar 0 guard 0] 90 child 0 0 parent 0 $y
+    getcell [kitcell rppd w 1 l $l bar 0 guard 0] 90 child 0 0 parent 0 [Y $y]
     set end [expr {$l / 2.0 + 0.24}]
     foreach net [list $left $right] x [list -$end $end] {
         if {$net eq "jump"} {
@@ -302,11 +373,11 @@ foreach {y l left right} $bank {
 
 foreach side {-1 1} {
     set cc [kitcell cap_cmim w 41 l 41]
-    getcell $cc child 0 0 parent [expr {$side * 90.9}] 80
+    getcell $cc child 0 0 parent [expr {$side * 90.9}] [Y 80]
     getcell [kitcell rppd w 2 l 7.47 bar 0 guard 0] child 0 0 \
-        parent [expr {$side * 90}] 31
+        parent [expr {$side * 90}] [Y 31]
     getcell [kitcell cap_cmim w 12 l 12] child 0 0 \
-        parent [expr {$side * 75}] -15
+        parent [expr {$side * 75}] [Y -15]
 }
 
 # ---------------------------------------------------------------------------
@@ -316,9 +387,10 @@ foreach side {-1 1} {
 # vdd
 foreach side {-1 1} {
     set x [expr {$side * 64}]
-    trunk $x -18.6 107.0
+    trunk $x -18.6 113.4
     stack $x 106.5
     stack $x 81.0
+    v3 $x 110.4 113.4
     v3 $x 96.4 99.4
     v3 $x 83.9 86.9
 }
@@ -335,8 +407,8 @@ foreach side {-1 1} {
 }
 
 # tail
-trunk 0 30.2 103.6
-foreach y {100 87.5} { v3 0 [expr {$y + 0.6}] [expr {$y + 3.6}] }
+trunk 0 30.2 117.6
+foreach y {114 100 87.5} { v3 0 [expr {$y + 0.6}] [expr {$y + 3.6}] }
 v3 0 48.8 51.2
 v3 0 36.3 38.7
 stack 0 56.7
