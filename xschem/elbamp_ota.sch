@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 300 300 0 0 {name=l18 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 340 270 0 1 {name=l19 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 340 300 0 1 {name=l20 sig_type=std_logic lab=tail}
 T {400 um2 for 0.3 mV sigma,
-gm/Id 14 at 80 uA, own n-well
+gm/Id 13 at 80 uA, own n-well
 tied to the tail against body effect} 280 350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 300 0 0 {name=MPinn l=1u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 330 0 1 {name=l21 sig_type=std_logic lab=drvn}
@@ -125,7 +125,7 @@ C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CCp model=cap_cmim w=41e-6 l=41e-6
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l59 sig_type=std_logic lab=zerop}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l60 sig_type=std_logic lab=outp}
 T {2.5 pF, loop crossover
-near 5 MHz at tt} 1560 650 0 0 0.18 0.18 {}
+near 7.5 MHz at tt} 1560 650 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=RZn w=2e-6 l=7.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 570 0 0 {name=l61 sig_type=std_logic lab=drvn}
 C {devices/lab_pin.sym} 1800 630 0 0 {name=l62 sig_type=std_logic lab=zeron}
