@@ -44,9 +44,9 @@ C {devices/lab_pin.sym} 20 330 0 1 {name=l13 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {16 units, 160 uA, twice the old tail
-so the Miller current is a smaller
-share of it (HD3 at 1 MHz)} -40 350 0 0 0.18 0.18 {}
+T {16 units, 160 uA, so the Miller
+current is a small share of it (HD3
+at 1 MHz), saturates near 0.14 V} -40 350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 300 0 0 {name=MPinp l=1u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 330 0 1 {name=l17 sig_type=std_logic lab=drvp}
 C {devices/lab_pin.sym} 300 300 0 0 {name=l18 sig_type=std_logic lab=inp}
