@@ -12,6 +12,9 @@ from numpy.polynomial import chebyshev
 from elbamp import measure
 
 
+BOLTZMANN = 1.380649e-23
+
+
 class ModelError(ValueError):
     pass
 
@@ -132,6 +135,8 @@ class Network:
 
     i_R1(v) flows from the pin to the summing node and i_R2(v) from the
     output to the summing node, each a static curve of the voltage across.
+    The noise current of each resistor flows across it, and the source's
+    noise is a voltage in series with R_s.
     """
 
     def __init__(self, data):
@@ -141,7 +146,9 @@ class Network:
         self.c_sum = positive(data, "c_sum")
         self.r_source = positive(data, "r_source")
         self.c_pin = positive(data, "c_pin")
-        self.noise = Density.from_dict("summing-node noise current", data["noise"])
+        self.r1_noise = Density.from_dict("R1 noise current", data["r1_noise"])
+        self.r2_noise = Density.from_dict("R2 noise current", data["r2_noise"])
+        self.source_noise = Density.from_dict("source noise voltage", data["source_noise"])
 
 
 class Core:
@@ -197,15 +204,35 @@ class Buffer:
     dw/dt = omega_u(v_in) (v_in - v_out), where omega_u is the input stage's
     gm over its Miller capacitance, and the output stage delivers
     I(v_out - w) into the load. The input draws C_in(v_in) dv_in/dt.
+    omega_u and C_in are read at each tone that the model runs.
     """
 
     def __init__(self, data):
-        self.omega_u = Curve.from_dict("buffer omega_u", data["omega_u"])
-        self.c_in = Curve.from_dict("buffer input capacitance", data["c_in"])
+        tones = data["tones"]
+        if not isinstance(tones, list) or not tones:
+            raise ModelError("buffer: no tone was read")
+        self.tones = [FollowerTone(entry) for entry in tones]
         self.drive = Curve.from_dict("buffer output current", data["drive"])
         self.c_load = positive(data, "c_load")
         self.noise = Density.from_dict("buffer input noise", data["noise"])
-        self.charge = self.c_in.integral("buffer input charge", self.c_in.low)
+
+    def at(self, frequency):
+        for tone in self.tones:
+            if math.isclose(tone.frequency, frequency, rel_tol=1e-9):
+                return tone
+        read = ", ".join(f"{tone.frequency:g}" for tone in self.tones)
+        raise ModelError(f"buffer was not read at {frequency:g} Hz, only at {read} Hz")
+
+
+class FollowerTone:
+    """omega_u and C_in of the follower, read at one tone."""
+
+    def __init__(self, data):
+        self.frequency = positive(data, "frequency")
+        name = f"at {self.frequency:g} Hz"
+        self.omega_u = Curve.from_dict(f"buffer omega_u {name}", data["omega_u"])
+        self.c_in = Curve.from_dict(f"buffer input capacitance {name}", data["c_in"])
+        self.charge = self.c_in.integral(f"buffer input charge {name}", self.c_in.low)
 
 
 def positive(data, key):
@@ -327,23 +354,26 @@ class Channel:
         self.offset = offset
         self.peak = peak
         self.vcm_source = self.vdd / 2
+        self.follower = self.buffer.at(stimulus.frequency)
+        net = self.network
+        sources = {"ota": self.core.noise, "buffer_p": self.buffer.noise,
+                   "buffer_n": self.buffer.noise, "r1_p": net.r1_noise, "r1_n": net.r1_noise,
+                   "r2_p": net.r2_noise, "r2_n": net.r2_noise,
+                   "source_p": net.source_noise, "source_n": net.source_noise}
         count = stimulus.steps + 1
-        self.noise = {key: np.zeros(count) for key in
-                      ("ota", "buffer_p", "buffer_n", "sum_p", "sum_n")}
+        self.noise = {key: np.zeros(count) for key in sources}
         if noise is not None:
-            sources = {"ota": self.core.noise, "buffer_p": self.buffer.noise,
-                       "buffer_n": self.buffer.noise, "sum_p": self.network.noise,
-                       "sum_n": self.network.noise}
             for number, (key, density) in enumerate(sources.items()):
                 record = noise_record(density, stimulus, noise + number)
                 self.noise[key] = np.resize(np.roll(record, stimulus.settle), count)
 
     def source(self, index):
         swing = self.offset / 2 + self.peak * self.stimulus.sine(index)
-        return self.vcm_source + swing, self.vcm_source - swing
+        return (self.vcm_source + swing + self.noise["source_p"][index],
+                self.vcm_source - swing + self.noise["source_n"][index])
 
     def charges(self, x):
-        net, core, buf = self.network, self.core, self.buffer
+        net, core, buf = self.network, self.core, self.follower
         q = np.zeros(11)
         dq = np.zeros((11, 11))
 
@@ -361,7 +391,7 @@ class Channel:
             capacitor(summing, None, net.c_sum - net.c2)
             capacitor(summing, output, net.c2)
             capacitor(output, summing, net.c2)
-            capacitor(output, None, buf.c_load + core.c_sense)
+            capacitor(output, None, self.buffer.c_load + core.c_sense)
 
         capacitor(NODE_A, None, core.c1)
         capacitor(NODE_Z, NODE_O, core.cc)
@@ -381,7 +411,7 @@ class Channel:
         return q, dq
 
     def currents(self, x, index):
-        net, core, buf = self.network, self.core, self.buffer
+        net, core, buf, follower = self.network, self.core, self.buffer, self.follower
         f = np.zeros(11)
         df = np.zeros((11, 11))
         source_p, source_n = self.source(index)
@@ -393,9 +423,11 @@ class Channel:
             df[pin, pin] += 1 / net.r_source
 
         # R1 from pin to summing node, R2 from output to summing node
-        for start, end, curve in ((PIN_P, SUM_P, net.r1), (PIN_N, SUM_N, net.r1),
-                                  (OUT_N, SUM_P, net.r2), (OUT_P, SUM_N, net.r2)):
-            current = curve(x[start] - x[end])
+        for start, end, curve, key in ((PIN_P, SUM_P, net.r1, "r1_p"),
+                                       (PIN_N, SUM_N, net.r1, "r1_n"),
+                                       (OUT_N, SUM_P, net.r2, "r2_p"),
+                                       (OUT_P, SUM_N, net.r2, "r2_n")):
+            current = curve(x[start] - x[end]) + noise[key]
             slope = curve.slope(x[start] - x[end])
             f[start] += current
             f[end] -= current
@@ -403,8 +435,6 @@ class Channel:
             df[start, end] -= slope
             df[end, start] -= slope
             df[end, end] += slope
-        f[SUM_P] -= noise["sum_p"]
-        f[SUM_N] -= noise["sum_n"]
 
         # first stage into node a
         vd = x[SUM_P] - x[SUM_N] + noise["ota"]
@@ -428,8 +458,8 @@ class Channel:
         for integrator, output, side in ((W_P, OUT_P, 1.0), (W_N, OUT_N, -1.0)):
             key = "buffer_p" if side > 0 else "buffer_n"
             v_in = core.vcm_out + side * x[NODE_O] + noise[key]
-            rate = buf.omega_u(v_in)
-            rate_slope = buf.omega_u.slope(v_in)
+            rate = follower.omega_u(v_in)
+            rate_slope = follower.omega_u.slope(v_in)
             error = v_in - x[output]
             f[integrator] -= rate * error
             df[integrator, NODE_O] -= side * (rate_slope * error + rate)
@@ -461,17 +491,29 @@ class Channel:
         return output
 
 
+def thermal_noise(resistance, kelvin):
+    """Open-circuit noise density of a resistor, 4kTR, in V per root hertz."""
+    if not (resistance > 0 and kelvin > 0):
+        raise ModelError(f"no thermal noise for {resistance:g} Ohm at {kelvin:g} K")
+    return math.sqrt(4 * BOLTZMANN * kelvin * resistance)
+
+
 def noise_record(density, stimulus, seed):
-    """Periodic Gaussian noise of the given one-sided density."""
+    """Periodic noise of the given one-sided density, random in phase only.
+
+    Every bin carries exactly its density, so the power of a band has no
+    periodogram spread and the model's noise can be set against a .noise
+    run within a small fraction of a decibel.
+    """
     generator = np.random.default_rng(seed)
     count = stimulus.samples
     resolution = 1.0 / (count * stimulus.step)
     frequency = np.arange(count // 2 + 1) * resolution
     level = np.zeros(frequency.size)
-    level[1:] = density.at(frequency[1:]) * math.sqrt(resolution)
-    spectrum = (count / 2) * level * (generator.standard_normal(frequency.size)
-                                      + 1j * generator.standard_normal(frequency.size))
-    spectrum[-1] = spectrum[-1].real
+    level[1:] = density.at(frequency[1:]) * math.sqrt(2 * resolution)
+    phase = np.exp(2j * math.pi * generator.random(frequency.size))
+    spectrum = (count / 2) * level * phase
+    spectrum[-1] = abs(spectrum[-1])
     return np.fft.irfft(spectrum, n=count)
 
 
@@ -484,6 +526,7 @@ class BufferAlone:
 
     def __init__(self, buffer, level, amplitude, stimulus):
         self.buffer = buffer
+        self.follower = buffer.at(stimulus.frequency)
         self.level = level
         self.amplitude = amplitude
         self.stimulus = stimulus
@@ -499,7 +542,7 @@ class BufferAlone:
     def currents(self, x, index):
         buf = self.buffer
         v_in = self.input(index)
-        rate = buf.omega_u(v_in)
+        rate = self.follower.omega_u(v_in)
         drive = buf.drive(x[0] - x[1])
         drive_slope = buf.drive.slope(x[0] - x[1])
         f = np.array([-drive, -rate * (v_in - x[0])])
@@ -524,16 +567,29 @@ def third_harmonic(record, periods):
 
 def band_power(record, stimulus, low, high, skip=()):
     """Mean-square value of the bins from low to high, the skipped bins left out."""
-    count = record.size
-    power = 2 * np.abs(np.fft.rfft(record) / count) ** 2
-    resolution = 1.0 / (count * stimulus.step)
-    first = max(1, int(math.ceil(low / resolution)))
-    last = int(math.floor(high / resolution))
-    if last < first or last >= power.size:
-        raise ModelError(f"band {low:g} Hz to {high:g} Hz holds no bin of the record")
+    power = 2 * np.abs(np.fft.rfft(record) / record.size) ** 2
+    first, last = band_edges(stimulus, low, high)
+    if last >= power.size:
+        raise ModelError(f"band {low:g} Hz to {high:g} Hz runs past the record's bins")
     keep = np.ones(power.size, dtype=bool)
     keep[list(skip)] = False
     return float(power[first:last + 1][keep[first:last + 1]].sum())
+
+
+def band_edges(stimulus, low, high):
+    """First and last bin of the record that lie from low to high."""
+    resolution = 1.0 / (stimulus.samples * stimulus.step)
+    first = max(1, int(math.ceil(low / resolution)))
+    last = int(math.floor(high / resolution))
+    if last < first:
+        raise ModelError(f"band {low:g} Hz to {high:g} Hz holds no bin of the record")
+    return first, last
+
+
+def band_bins(stimulus, low, high):
+    """Frequencies of the record's bins from low to high."""
+    first, last = band_edges(stimulus, low, high)
+    return np.arange(first, last + 1) / (stimulus.samples * stimulus.step)
 
 
 def dynamic_range(record, stimulus, band, full_scale_peak):

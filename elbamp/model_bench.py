@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -31,9 +32,12 @@ LOAD        = 50e-12
 NOISE_SEED  = 1
 NOISE_BAND  = (10e3, 2e6)  # the noise row's band, input-referred by the nominal gain
 GAIN        = 10.0
+ZERO_C      = 273.15
+LIMITS      = ROOT / "signoff" / "elbamp.limits.toml"
+CHECK_VPP   = 1.3          # second agreement figure, off the buffers' HD3 null
 FIT_BAND    = (100.0, 300e6)
 OSDI        = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-ROW         = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+ROW         = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 PRINTED     = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 INPUT_STEP  = 0.01         # V between the rows of buffer_input.sp
 
@@ -56,14 +60,17 @@ DEGREE = {"pair": 9, "r1": 5, "r2": 5, "source": 1, "omega_u": 40,
 class Runner:
     """Runs the block decks in the bench's own folder."""
 
-    def __init__(self, folder, netlist, header):
+    def __init__(self, folder, netlist, header, temperature=None):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         cells = Path(netlist).read_text()
         self.extracted = "xota_drvp" in cells
         (self.folder / "cells.spice").write_text(cells)
-        (self.folder / "header.spice").write_text(Path(header).read_text())
-        (self.folder / "mixer.inc").write_text((ROOT / "benches" / "mixer.inc").read_text())
+        (self.folder / "header.spice").write_text(
+            header_at(Path(header).read_text(), temperature))
+        for source, name in ((ROOT / "benches" / "mixer.inc", "mixer.inc"),
+                             (ROOT / "spice" / "elbamp.spice", "channel.spice")):
+            (self.folder / name).write_text(source.read_text())
         self.write_spiceinit()
 
     def write_spiceinit(self):
@@ -104,6 +111,16 @@ class Runner:
         return self.folder / name
 
 
+def header_at(text, temperature):
+    """The corner's header, at another temperature if one is given."""
+    if temperature is None:
+        return text
+    line = re.compile(r"^\.temp\s+\S+\s*$", re.M | re.I)
+    if len(line.findall(text)) != 1:
+        raise ModelError("the corner's header holds no single .temp line to change")
+    return line.sub(f".temp {temperature:g}", text)
+
+
 def printed(log, names, deck):
     values = {key.lower(): value for key, value in PRINTED.findall(log)}
     found = {}
@@ -136,11 +153,17 @@ def spectrum(path, name):
 # Parameters from the runs
 # ---------------------------------------------------------------------------
 
-def core_parameters(runner):
+def core_point(runner):
+    """Run core_ac, which also sets the operating point of the other decks."""
     log = runner.deck("core_ac")
     point = printed(log, ("vcm_out", "vcm_in", "drvp_op", "drvn_op"), "core_ac")
-    (runner.path("core_op.inc")).write_text(
+    runner.path("core_op.inc").write_text(
         "".join(f".param {key} = {value:.10g}\n" for key, value in point.items()))
+    return point
+
+
+def core_parameters(runner):
+    point = core_point(runner)
 
     runner.deck("core_pair")
     sweep = table(runner.path("core_pair.txt"), 2)
@@ -154,14 +177,19 @@ def core_parameters(runner):
                              complex_values=("impedance",))
     linear, error_db = fit_core(abs(pair.slope(0.0)), gain, impedance)
 
-    frequency, output_noise = spectrum(runner.path("core_noise.raw"), "onoise_spectrum")
-    magnitude = np.interp(np.log(frequency), np.log(gain["frequency"]), np.abs(gain["gain"]))
     parameters = {"pair": pair.to_dict(), **linear,
                   "g_sense": sense["sense_g"], "c_sense": sense["sense_c"],
                   "vcm_out": point["vcm_out"], "vcm_in": point["vcm_in"],
-                  "noise": Density("OTA input noise", frequency,
-                                   output_noise / magnitude).to_dict()}
+                  "noise": ota_noise(runner)}
     return parameters, {"pair_residual_ua": 1e6 * pair.residual, "core_fit_db": error_db}
+
+
+def ota_noise(runner):
+    gain = read_vectors(runner.path("core_gain.raw"), ("frequency", "gain"),
+                        complex_values=("gain",))
+    frequency, output_noise = spectrum(runner.path("core_noise.raw"), "onoise_spectrum")
+    magnitude = np.interp(np.log(frequency), np.log(gain["frequency"]), np.abs(gain["gain"]))
+    return Density("OTA input noise", frequency, output_noise / magnitude).to_dict()
 
 
 CORE_KEYS = ("c1", "g1", "rz", "cc", "gm2", "c_out", "g_out")
@@ -199,42 +227,57 @@ def fit_core(gm1, gain, impedance):
     return dict(zip(CORE_KEYS, np.exp(result.x).tolist())), error_db
 
 
-def network_parameters(runner, vcm_in, vcm_out):
+def network_parameters(runner, vcm_in, vcm_out, kelvin):
     log = runner.deck("network")
     capacitors = printed(log, ("c2", "csum", "cpin"), "network")
     r1 = table(runner.path("network_r1.txt"), 2)
     r2 = table(runner.path("network_r2.txt"), 2)
-    source = table(runner.path("network_source.txt"), 2)
 
     r1_curve = Curve.fit("network R1 current", r1[:, 0], r1[:, 1], DEGREE["r1"])
     r2_curve = Curve.fit("network R2 current", r2[:, 0] + vcm_out - vcm_in, r2[:, 1],
                          DEGREE["r2"])
-    source_slope = np.polyfit(source[:, 0], source[:, 1], DEGREE["source"])[0]
-
-    frequency, density = spectrum(runner.path("network_noise.raw"), "onoise_spectrum")
-    conductance = r1_curve.slope(0.0) + r2_curve.slope(vcm_out - vcm_in)
-    admittance = np.abs(conductance + 2j * math.pi * frequency * capacitors["csum"])
     return {"r1": r1_curve.to_dict(), "r2": r2_curve.to_dict(),
             "c2": capacitors["c2"], "c_sum": capacitors["csum"],
-            "r_source": 1.0 / source_slope, "c_pin": capacitors["cpin"],
-            "noise": Density("summing-node noise current", frequency,
-                             density * admittance).to_dict()}
+            "r_source": source_resistance(runner), "c_pin": capacitors["cpin"],
+            **network_noise(runner, kelvin)}
 
 
-def buffer_parameters(runner):
+def source_resistance(runner):
+    source = table(runner.path("network_source.txt"), 2)
+    slope = np.polyfit(source[:, 0], source[:, 1], DEGREE["source"])[0]
+    if not slope > 0:
+        raise ModelError(f"network_source.txt gives a source conductance of {slope:g} S")
+    return 1.0 / slope
+
+
+def network_noise(runner, kelvin):
+    """Noise currents of R1 and R2, and the mixer source's 4kTR at its own R."""
+    densities = {}
+    for name in ("r1_noise", "r2_noise"):
+        frequency, density = spectrum(runner.path(f"network_{name}.raw"), name)
+        densities[name] = Density(name, frequency, density).to_dict()
+    level = model.thermal_noise(source_resistance(runner), kelvin)
+    densities["source_noise"] = Density("source noise", frequency,
+                                        np.full(frequency.size, level)).to_dict()
+    return densities
+
+
+def buffer_parameters(runner, tones):
+    runner.path("buffer_tones.inc").write_text(
+        ".control\nset tones = ( " + " ".join(f"{tone:.10g}" for tone in tones)
+        + " )\n.endc\n")
     log = runner.deck("buffer_input")
     rows = np.array(ROW.findall(log), dtype=float)
-    if rows.shape[0] < 200:
-        raise ModelError(f"buffer_input printed {rows.shape[0]} rows, fewer than 200")
-    gaps = np.flatnonzero(np.abs(np.diff(rows[:, 0]) - INPUT_STEP) > INPUT_STEP / 10)
-    if gaps.size:
-        raise ModelError(f"buffer_input has no row between {rows[gaps[0], 0]} V and "
-                         f"{rows[gaps[0] + 1, 0]} V")
-    unsettled = np.abs(rows[:, 3]) > 50e-3
-    if np.any(unsettled):
-        raise ModelError(f"buffer_input: no settled point at {rows[unsettled, 0]} V")
-    omega_u = Curve.fit("buffer omega_u", rows[:, 0], rows[:, 1], DEGREE["omega_u"])
-    c_in = Curve.fit("buffer input capacitance", rows[:, 0], rows[:, 2], DEGREE["c_in"])
+    followers, residuals = [], {}
+    for tone in tones:
+        own = rows[np.isclose(rows[:, 1], tone, rtol=1e-9)] if rows.size else rows
+        omega_u, c_in = follower_curves(own, tone)
+        followers.append({"frequency": tone, "omega_u": omega_u.to_dict(),
+                          "c_in": c_in.to_dict()})
+        if tone == TONE:
+            residuals = {"omega_u_residual_pct": 100 * omega_u.residual
+                         / float(np.mean(own[:, 2])),
+                         "c_in_residual_ff": 1e15 * c_in.residual}
 
     runner.deck("buffer_output")
     sweep = table(runner.path("buffer_output.txt"), 4)
@@ -242,14 +285,43 @@ def buffer_parameters(runner):
     gate_at_rest = float(np.interp(0.0, load, gate))
     drive = Curve.fit("buffer output current", gate - gate_at_rest, load, DEGREE["drive"])
 
+    parameters = {"tones": followers, "drive": drive.to_dict(), "c_load": LOAD,
+                  "noise": buffer_noise(runner)}
+    return parameters, {**residuals, "drive_residual_ua": 1e6 * drive.residual}
+
+
+def follower_curves(rows, tone):
+    """omega_u and C_in over the input level, from one tone's rows."""
+    name = f"buffer_input at {tone:g} Hz"
+    if rows.shape[0] < 200:
+        raise ModelError(f"{name} printed {rows.shape[0]} rows, fewer than 200")
+    gaps = np.flatnonzero(np.abs(np.diff(rows[:, 0]) - INPUT_STEP) > INPUT_STEP / 10)
+    if gaps.size:
+        raise ModelError(f"{name} has no row between {rows[gaps[0], 0]} V and "
+                         f"{rows[gaps[0] + 1, 0]} V")
+    unsettled = np.abs(rows[:, 4]) > 50e-3
+    if np.any(unsettled):
+        raise ModelError(f"{name}: no settled point at {rows[unsettled, 0]} V")
+    omega_u = Curve.fit(f"buffer omega_u at {tone:g} Hz", rows[:, 0], rows[:, 2],
+                        DEGREE["omega_u"])
+    c_in = Curve.fit(f"buffer input capacitance at {tone:g} Hz", rows[:, 0], rows[:, 3],
+                     DEGREE["c_in"])
+    return omega_u, c_in
+
+
+def buffer_noise(runner):
     frequency, density = spectrum(runner.path("buffer_noise.raw"), "onoise_spectrum")
-    parameters = {"omega_u": omega_u.to_dict(), "c_in": c_in.to_dict(),
-                  "drive": drive.to_dict(), "c_load": LOAD,
-                  "noise": Density("buffer input noise", frequency, density).to_dict()}
-    residuals = {"omega_u_residual_pct": 100 * omega_u.residual / float(np.mean(rows[:, 1])),
-                 "c_in_residual_ff": 1e15 * c_in.residual,
-                 "drive_residual_ua": 1e6 * drive.residual}
-    return parameters, residuals
+    return Density("buffer input noise", frequency, density).to_dict()
+
+
+def noise_parameters(runner, kelvin):
+    """Every block's noise from runs at the runner's own temperature."""
+    core_point(runner)
+    runner.deck("network")
+    runner.deck("buffer_output")
+    return {"core": {"noise": ota_noise(runner)},
+            "network": network_noise(runner, kelvin),
+            "buffer": {"noise": buffer_noise(runner)}}
 
 
 # ---------------------------------------------------------------------------
@@ -273,19 +345,34 @@ def buffer_check(runner, buffer, vcm_out, side_offset, amplitude):
     return transistor_dbc, model_dbc
 
 
-def channel_hd3(runner):
+def channel_hd3(runner, peak=None, min_vpp=2.0):
     """The hd3 bench's own deck and figures, on the netlists of this run."""
     deck = (ROOT / "benches" / "hd3.sp").read_text()
     deck = deck.replace(".include ../spice/elbamp.spice",
-                        f".include header.spice\n.include cells.spice\n"
-                        f".include {ROOT / 'spice' / 'elbamp.spice'}")
+                        ".include header.spice\n.include cells.spice\n"
+                        ".include channel.spice")
+    if peak is not None:
+        # ngspice takes the last assignment of a parameter
+        deck = deck.replace("\n.control", f"\n.param vpeak = {peak:.10g}\n.control", 1)
     runner.deck("run", deck)
-    options = argparse.Namespace(frequency=TONE, frequency_param=None, min_vpp=2.0,
+    options = argparse.Namespace(frequency=TONE, frequency_param=None, min_vpp=min_vpp,
                                  offset_mv=None)
     figures = post.bench_hd3(options, runner.folder, lambda text: None)
-    offset = post.deck_parameter(ROOT / "benches" / "hd3.sp", "voff")
-    peak = post.deck_parameter(ROOT / "benches" / "hd3.sp", "vpeak")
-    return figures, offset, peak
+    offset = post.deck_parameter(runner.path("run.sp"), "voff")
+    used_peak = post.deck_parameter(runner.path("run.sp"), "vpeak")
+    return figures, offset, used_peak
+
+
+def transistor_noise(runner, offset, stimulus):
+    """Output noise of the channel's .noise run over the model's own bins."""
+    runner.path("noise_point.inc").write_text(f".param voff = {offset:.10g}\n")
+    runner.deck("channel_noise")
+    frequency, density = spectrum(runner.path("channel_noise.raw"), "onoise_spectrum")
+    bins = model.band_bins(stimulus, *NOISE_BAND)
+    if bins[0] < frequency[0] or bins[-1] > frequency[-1]:
+        raise ModelError("channel_noise.sp does not span the noise band")
+    power = np.exp(np.interp(np.log(bins), np.log(frequency), np.log(density ** 2)))
+    return math.sqrt(float(power.sum()) / (stimulus.samples * stimulus.step))
 
 
 # ---------------------------------------------------------------------------
@@ -324,13 +411,43 @@ def environment(name):
     return value
 
 
-def build_parameters(runner, vdd):
+def noise_temperature(path=LIMITS):
+    """Temperature of the specification's noise row."""
+    try:
+        limits = tomllib.loads(Path(path).read_text())
+        rows = [row for row in limits["spec"] if row.get("name") == "noise"]
+        return float(rows[0]["at"]["temp"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, IndexError, TypeError,
+            ValueError) as error:
+        raise ModelError(f"{Path(path).name} gives no temperature for the noise row "
+                         f"({error!r})") from None
+
+
+def build_parameters(runner, vdd, tones, kelvin):
     core, core_figures = core_parameters(runner)
-    network = network_parameters(runner, core["vcm_in"], core["vcm_out"])
-    buffer, buffer_figures = buffer_parameters(runner)
+    network = network_parameters(runner, core["vcm_in"], core["vcm_out"], kelvin)
+    buffer, buffer_figures = buffer_parameters(runner, tones)
     parameters = {"vdd": vdd, "network": network, "core": core, "buffer": buffer}
     runner.path("parameters.json").write_text(json.dumps(parameters, indent=1))
     return {**core_figures, **buffer_figures}
+
+
+def channel_at(runner, celsius):
+    """The channel with every noise density from block runs at celsius.
+
+    The curves stay those of the corner's own runs.
+    """
+    hot = Runner(runner.path(f"noise_{label(celsius)}"), environment("SIGNOFF_NETLIST"),
+                 environment("SIGNOFF_HEADER"), temperature=celsius)
+    parameters = json.loads(runner.path("parameters.json").read_text())
+    for block, values in noise_parameters(hot, celsius + ZERO_C).items():
+        parameters[block].update(values)
+    hot.path("parameters.json").write_text(json.dumps(parameters, indent=1))
+    return model.load(hot.path("parameters.json"))
+
+
+def label(celsius):
+    return f"{celsius:g}c".replace("-", "m")
 
 
 def main(argv=None):
@@ -343,33 +460,73 @@ def main(argv=None):
         runner = Runner(environment("SIGNOFF_DIR"), environment("SIGNOFF_NETLIST"),
                         environment("SIGNOFF_HEADER"))
         vdd = float(environment("SIGNOFF_VDD"))
-        figures = build_parameters(runner, vdd)
+        celsius = float(environment("SIGNOFF_TEMP"))
+        hot_celsius = noise_temperature()
+        tones = (TONE,) + tuple(tone for tone in SWEEP_TONES if args.sweep and tone != TONE)
+        figures = build_parameters(runner, vdd, tones, celsius + ZERO_C)
         channel = model.load(runner.path("parameters.json"))
 
+        # HD3 at the hd3 row's condition
         transistors, offset, peak = channel_hd3(runner)
         stimulus = model.Stimulus(TONE, PERIODS, RECORD_BITS, SETTLE)
         record = channel.record(stimulus, offset, peak)
         hd3_dbc, fundamental = model.third_harmonic(record, stimulus.periods)
-
-        side_offset = float(np.mean(record)) / 2
-        buffer_transistor, buffer_model = buffer_check(
-            runner, channel.buffer, channel.core.vcm_out, side_offset, fundamental / 2)
-
-        noisy = channel.record(stimulus, offset, peak, noise=NOISE_SEED)
-        dr_db = model.dynamic_range(noisy, stimulus, BAND, FULL_SCALE)
-        noise_rms = math.sqrt(model.band_power(noisy - record, stimulus, NOISE_BAND[0],
-                                               NOISE_BAND[1]))
         figures.update({
             "hd3_dbc": hd3_dbc,
             "hd3_transistor_dbc": transistors["hd3_dbc"],
             "hd3_error_db": abs(hd3_dbc - transistors["hd3_dbc"]),
             "out_vpp": 2 * fundamental,
-            "dr_db": dr_db,
-            "noise_uvrms": 1e6 * noise_rms / GAIN,
+        })
+
+        # one follower on its own
+        side_offset = float(np.mean(record)) / 2
+        buffer_transistor, buffer_model = buffer_check(
+            runner, channel.buffer, channel.core.vcm_out, side_offset, fundamental / 2)
+        figures.update({
             "buffer_hd3_dbc": buffer_model,
             "buffer_transistor_hd3_dbc": buffer_transistor,
             "buffer_error_db": abs(buffer_model - buffer_transistor),
         })
+
+        # HD3 off the buffers' null, both at the same source amplitude
+        check_peak = peak * CHECK_VPP / (2 * fundamental)
+        check = Runner(runner.path("hd3_check"), environment("SIGNOFF_NETLIST"),
+                       environment("SIGNOFF_HEADER"))
+        check_transistors, _, _ = channel_hd3(check, check_peak, 0.95 * CHECK_VPP)
+        check_dbc, check_fundamental = model.third_harmonic(
+            channel.record(stimulus, offset, check_peak), stimulus.periods)
+        name = f"{CHECK_VPP:g}".replace(".", "v")
+        figures.update({
+            f"hd3_{name}_dbc": check_dbc,
+            f"hd3_transistor_{name}_dbc": check_transistors["hd3_dbc"],
+            f"hd3_error_{name}_db": abs(check_dbc - check_transistors["hd3_dbc"]),
+            f"out_{name}_vpp": 2 * check_fundamental,
+            f"out_transistor_{name}_vpp": check_transistors["out_vpp"],
+        })
+
+        # noise at the offset, tone off, against the transistors' .noise run
+        at_rest = channel.record(stimulus, offset, 0.0, noise=NOISE_SEED)
+        model_noise = math.sqrt(model.band_power(at_rest, stimulus, *NOISE_BAND))
+        transistor_output = transistor_noise(runner, offset, stimulus)
+        figures.update({
+            "noise_model_uvrms": 1e6 * model_noise / GAIN,
+            "noise_transistor_uvrms": 1e6 * transistor_output / GAIN,
+            "noise_error_db": abs(20 * math.log10(model_noise / transistor_output)),
+        })
+
+        # dynamic range at the corner and at the noise row's temperature
+        ranges = {}
+        for temperature in dict.fromkeys((celsius, hot_celsius)):
+            noisy_channel = channel if temperature == celsius else channel_at(runner,
+                                                                              temperature)
+            noisy = noisy_channel.record(stimulus, offset, peak, noise=NOISE_SEED)
+            ranges[temperature] = model.dynamic_range(noisy, stimulus, BAND, FULL_SCALE)
+            figures[f"dr_{label(temperature)}_db"] = ranges[temperature]
+            noise_rms = math.sqrt(model.band_power(noisy - record, stimulus, *NOISE_BAND))
+            figures[f"noise_{label(temperature)}_uvrms"] = 1e6 * noise_rms / GAIN
+        figures["dr_db"] = min(ranges.values())
+        figures["noise_uvrms"] = figures[f"noise_{label(celsius)}_uvrms"]
+
         if args.sweep:
             sweep(channel, runner.folder, offset, peak)
     except (ModelError, MeasureError, RawFileError, OSError) as error:

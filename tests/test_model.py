@@ -16,6 +16,7 @@ R1    = 3e3
 R2    = 30e3
 C2    = 53.05e-12     # R2 C2 pole at 100 kHz
 VCM   = 1.65
+TONES = (10e3, 100e3, 200e3)
 
 
 def line(slope, low, high):
@@ -37,15 +38,21 @@ def linear_parameters():
         "vdd": 2 * VCM,
         "network": {"r1": line(1 / R1, -1.0, 1.0), "r2": line(1 / R2, -3.0, 3.0),
                     "c2": C2, "c_sum": C2 + 0.1e-12, "r_source": 1.0, "c_pin": 1e-15,
-                    "noise": density(0.0)},
+                    "r1_noise": density(0.0), "r2_noise": density(0.0),
+                    "source_noise": density(0.0)},
         "core": {"pair": line(1e-3, -0.02, 0.02), "c1": 0.1e-12, "g1": 1e-7,
                  "rz": 100.0, "cc": 1e-12, "gm2": 10e-3, "c_out": 0.1e-12,
                  "g_out": 1e-7, "g_sense": 1e-9, "c_sense": 1e-15,
                  "vcm_out": VCM, "vcm_in": VCM, "noise": density(0.0)},
-        "buffer": {"omega_u": flat(2e9, 0.0, 3.3), "c_in": flat(0.1e-12, 0.0, 3.3),
+        "buffer": {"tones": [follower(tone) for tone in TONES],
                    "drive": line(-10e-3, -1.0, 1.0), "c_load": 1e-12,
                    "noise": density(0.0)},
     }
+
+
+def follower(tone):
+    return {"frequency": tone, "omega_u": flat(2e9, 0.0, 3.3),
+            "c_in": flat(0.1e-12, 0.0, 3.3)}
 
 
 def write(tmp_path, parameters):
@@ -146,7 +153,12 @@ def test_garbled_parameter_file_fails(tmp_path):
     ("core", "cc", None),
     ("core", "gm2", "fast"),
     ("network", "c2", -1e-12),
-    ("buffer", "omega_u", {"domain": [1.0, 1.0], "coefficients": [1.0]}),
+    ("network", "source_noise", None),
+    ("network", "r1_noise", {"frequency": [1.0], "density": [1e-9]}),
+    ("buffer", "tones", []),
+    ("buffer", "tones", [{"frequency": 200e3, "omega_u": flat(2e9, 0.0, 3.3)}]),
+    ("buffer", "tones", [{**follower(200e3),
+                          "omega_u": {"domain": [1.0, 1.0], "coefficients": [1.0]}}]),
 ])
 def test_bad_parameter_fails(tmp_path, block, key, value):
     parameters = copy.deepcopy(linear_parameters())
@@ -194,8 +206,13 @@ def test_dynamic_range_of_a_sine_in_known_noise(noise_rms):
 class InputRows:
     """Stands in for the bench's runner, giving buffer_input.sp rows only."""
 
-    def __init__(self, levels):
-        self.log = "".join(f"row {level:.2f} 1.14E+08 1.6E-13 -3E-06\n" for level in levels)
+    def __init__(self, folder, rows):
+        self.folder = folder
+        self.log = "".join(f"row {level:.2f} {tone:g} {rate:.6g} 1.6E-13 -3E-06\n"
+                           for level, tone, rate in rows)
+
+    def path(self, name):
+        return self.folder / name
 
     def deck(self, name):
         if name != "buffer_input":
@@ -203,13 +220,124 @@ class InputRows:
         return self.log
 
 
-def test_buffer_rows_without_a_gap_are_taken():
-    levels = np.round(np.arange(0.45, 2.7501, 0.01), 2)
+LEVELS = np.round(np.arange(0.45, 2.7501, 0.01), 2)
+
+
+def test_buffer_rows_without_a_gap_are_taken(tmp_path):
+    rows = [(level, tone, 1.14e8) for level in LEVELS for tone in (40e3, 200e3)]
     with pytest.raises(LookupError, match="buffer_output"):
-        model_bench.buffer_parameters(InputRows(levels))
+        model_bench.buffer_parameters(InputRows(tmp_path, rows), (40e3, 200e3))
+    assert "set tones = ( 40000 200000 )" in (tmp_path / "buffer_tones.inc").read_text()
 
 
-def test_buffer_row_lost_from_the_log_fails():
-    levels = [level for level in np.round(np.arange(0.45, 2.7501, 0.01), 2) if level != 1.09]
+def test_buffer_row_lost_from_the_log_fails(tmp_path):
+    rows = [(level, 200e3, 1.14e8) for level in LEVELS if level != 1.09]
     with pytest.raises(ModelError, match="no row between 1.08 V and 1.1 V"):
-        model_bench.buffer_parameters(InputRows(levels))
+        model_bench.buffer_parameters(InputRows(tmp_path, rows), (200e3,))
+
+
+def test_buffer_tone_without_rows_fails(tmp_path):
+    rows = [(level, 200e3, 1.14e8) for level in LEVELS]
+    with pytest.raises(ModelError, match="at 40000 Hz printed 0 rows"):
+        model_bench.buffer_parameters(InputRows(tmp_path, rows), (200e3, 40e3))
+
+
+def test_each_tone_gets_its_own_omega_u(tmp_path):
+    rows = [(level, tone, rate) for level in LEVELS
+            for tone, rate in ((40e3, 1.0e8), (200e3, 1.2e8))]
+    found = {}
+
+    def keep(name, x, y, degree):
+        found[name] = float(np.mean(y))
+        return fit(name, x, y, 1)
+
+    fit = Curve.fit
+    try:
+        Curve.fit = keep
+        with pytest.raises(LookupError):
+            model_bench.buffer_parameters(InputRows(tmp_path, rows), (40e3, 200e3))
+    finally:
+        Curve.fit = fit
+    assert found["buffer omega_u at 40000 Hz"] == pytest.approx(1.0e8)
+    assert found["buffer omega_u at 200000 Hz"] == pytest.approx(1.2e8)
+
+
+def test_record_at_a_tone_not_read_fails(tmp_path):
+    channel = model.load(write(tmp_path, linear_parameters()))
+    with pytest.raises(ModelError, match="not read at 400000 Hz"):
+        channel.record(model.Stimulus(400e3, 3, 10, 3), 0.0, 1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Noise sources of the network and the mixer source
+# ---------------------------------------------------------------------------
+
+def test_thermal_noise_of_one_kilohm():
+    # 4kTR at 300 K and 1 kOhm is 4.07 nV per root hertz
+    assert model.thermal_noise(1e3, 300.0) == pytest.approx(4.070e-9, rel=1e-3)
+    assert model.thermal_noise(1e3, 358.15) / model.thermal_noise(1e3, 300.15) == \
+        pytest.approx(math.sqrt(358.15 / 300.15))
+    with pytest.raises(ModelError):
+        model.thermal_noise(-1e3, 300.0)
+
+
+R_SOURCE = 1e3
+LEVEL    = 1e-12       # A or V per root hertz
+C2_FAST  = 0.5e-12     # R2 C2 pole at 10.6 MHz, above the band
+
+
+@pytest.mark.parametrize("key, per_side", [
+    # R1's current splits between the source and the virtual ground
+    ("r1_noise", lambda z2: LEVEL * R1 / (R1 + R_SOURCE) * z2),
+    ("r2_noise", lambda z2: LEVEL * z2),
+    ("source_noise", lambda z2: LEVEL / (R1 + R_SOURCE) * z2),
+])
+def test_network_noise_reaches_the_output(tmp_path, key, per_side):
+    parameters = linear_parameters()
+    parameters["network"].update({"r_source": R_SOURCE, "c2": C2_FAST,
+                                  "c_sum": C2_FAST + 0.1e-12, key: density(LEVEL)})
+    channel = model.load(write(tmp_path, parameters))
+
+    # The two sides' records add with random phases, which leaves a spread of
+    # 1 / sqrt(2 N) in the power of N bins, so the band holds some 500 bins.
+    stimulus = model.Stimulus(10e3, 5, 14, 1)
+    power = model.band_power(channel.record(stimulus, 0.0, 0.0, noise=7), stimulus,
+                             10e3, 1e6)
+
+    bins = model.band_bins(stimulus, 10e3, 1e6)
+    z2 = R2 / np.abs(1 + 2j * math.pi * bins * R2 * C2_FAST)
+    resolution = bins[1] - bins[0]
+    expected = float(np.sum(2 * per_side(z2) ** 2 * resolution))
+    assert 10 * math.log10(power / expected) == pytest.approx(0.0, abs=0.5)
+
+
+def test_band_bins_lie_inside_the_band():
+    stimulus = model.Stimulus(200e3, 127, 16, 0)
+    bins = model.band_bins(stimulus, 10e3, 2e6)
+    assert bins[0] >= 10e3 and bins[0] - 10e3 < bins[1] - bins[0]
+    assert bins[-1] <= 2e6 and 2e6 - bins[-1] < bins[1] - bins[0]
+
+
+# ---------------------------------------------------------------------------
+# Temperatures
+# ---------------------------------------------------------------------------
+
+def test_header_is_moved_to_another_temperature():
+    header = ".lib models mos_tt\n.temp 27\n.param vdd=3.3\n"
+    assert ".temp 85\n" in model_bench.header_at(header, 85.0)
+    assert model_bench.header_at(header, None) == header
+    with pytest.raises(ModelError, match="no single .temp"):
+        model_bench.header_at(".param vdd=3.3\n", 85.0)
+
+
+def test_noise_row_temperature_is_read(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "noise"\nfigure = "noise.vn_uvrms"\n'
+                    'at = { temp = 85 }\n')
+    assert model_bench.noise_temperature(path) == 85.0
+    path.write_text('[[spec]]\nname = "noise"\nfigure = "noise.vn_uvrms"\n')
+    with pytest.raises(ModelError, match="no temperature for the noise row"):
+        model_bench.noise_temperature(path)
+    path.write_text('[[spec]\nname = ')
+    with pytest.raises(ModelError, match="no temperature for the noise row"):
+        model_bench.noise_temperature(path)

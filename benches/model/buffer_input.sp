@@ -24,11 +24,11 @@ Cload out   0     50p
 
 * Below crossover the follower's error is j omega v_in over omega_u, the
 * input stage's gm over its Miller capacitance. The quadrature part is taken,
-* because the finite DC gain adds a real part, and it is read at the tone
-* frequency, where the channel uses it. Each point prints one row.
+* because the finite DC gain adds a real part. It is read at every tone that
+* the model runs, which the bench lists in buffer_tones.inc as the control
+* variable tones. Each point and tone prints one row.
+.include buffer_tones.inc
 .control
-let fpoint = 200e3
-set fpoint = "$&fpoint"
 let level = 0.45
 alter vin acmag = 1
 
@@ -38,11 +38,13 @@ while level le 2.7501
   op
   let error_dc = v(out) - v(inp)
   set error_dc = "$&error_dc"
-  ac lin 1 $fpoint $fpoint
-  let error   = 1 - v(out) / v(inp)
-  let omega_u = 2 * pi * $fpoint / imag(error)
-  let c_in    = -imag(i(vin)) / (2 * pi * $fpoint)
-  echo row $level $&omega_u $&c_in $error_dc
+  foreach fpoint $tones
+    ac lin 1 $fpoint $fpoint
+    let error   = 1 - v(out) / v(inp)
+    let omega_u = 2 * pi * $fpoint / imag(error)
+    let c_in    = -imag(i(vin)) / (2 * pi * $fpoint)
+    echo row $level $fpoint $&omega_u $&c_in $error_dc
+  end
   let level = $level + 0.01
 end
 .endc

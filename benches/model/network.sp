@@ -10,7 +10,7 @@ elbamp model block run, feedback network and mixer source
 * Each resistor is swept across the swing that it sees in the channel, with
 * its other end held at the summing node's operating point.
 Vpin  inp   pinb  dc 0
-Vpb   pinb  0     dc {vcm_in}
+Vpb   pinb  0     dc {vcm_in} ac 0
 Vnin  inn   0     dc {vcm_in}
 Vsum  sump  0     dc {vcm_in} ac 0
 Vsmn  sumn  0     dc {vcm_in}
@@ -25,12 +25,11 @@ Vsb   srcb  0     dc {vcm_in}
 Vpad  pad   0     dc {vcm_in} ac 0
 Xmix  source pad 0 mixer
 
-* A second copy leaves its summing node free for the noise run.
-Vfin  finp  0     dc {vcm_in} ac 1
-Vfinn finn  0     dc {vcm_in}
-Vfout fout  0     dc {vcm_out}
-Vfoun foutn 0     dc {vcm_out}
-Xfree finp finn fsum fsumn fout foutn 0 network_block
+* The noise currents of R1 and R2 are read where the held pin and output
+* take them, each turned into a voltage by a noiseless CCVS, because the
+* model places each one across its own resistor.
+Hr1   nr1   0     vpin  1
+Hr2   nr2   0     vout  1
 
 .subckt network_block inp inn sump sumn outp outn vss
 Xnet inp inn sump sumn outp outn vss elbamp_network
@@ -65,8 +64,15 @@ ac lin 1 1meg 1meg
 let cpin = -imag(i(vpad)) / (2 * pi * 1e6)
 print cpin
 
-noise v(fsum) vfin dec 10 100 100meg
+alter vpad acmag = 0
+alter vpb acmag = 1
+noise v(nr1) vpb dec 10 100 100meg
 setplot previous
-write network_noise.raw onoise_spectrum
+let r1_noise = onoise_spectrum
+write network_r1_noise.raw r1_noise
+noise v(nr2) vpb dec 10 100 100meg
+setplot previous
+let r2_noise = onoise_spectrum
+write network_r2_noise.raw r2_noise
 .endc
 .end
