@@ -364,7 +364,7 @@ class Channel:
         self.noise = {key: np.zeros(count) for key in sources}
         if noise is not None:
             for number, (key, density) in enumerate(sources.items()):
-                record = noise_record(density, stimulus, noise + number)
+                record = noise_record(density, stimulus, noise, number, len(sources))
                 self.noise[key] = np.resize(np.roll(record, stimulus.settle), count)
 
     def source(self, index):
@@ -498,12 +498,14 @@ def thermal_noise(resistance, kelvin):
     return math.sqrt(4 * BOLTZMANN * kelvin * resistance)
 
 
-def noise_record(density, stimulus, seed):
+def noise_record(density, stimulus, seed, turn=0, turns=1):
     """Periodic noise of the given one-sided density, random in phase only.
 
-    Every bin carries exactly its density, so the power of a band has no
-    periodogram spread and the model's noise can be set against a .noise
-    run within a small fraction of a decibel.
+    Every bin carries exactly its density, so one source's power in a band
+    has no periodogram spread. Sources drawn with the same seed and turns
+    other than each other's differ in bin k by 2 pi k (turn - other) / turns
+    in phase, so the cross terms of any two cancel over every turns adjacent
+    bins, and a band's total power has no spread either.
     """
     generator = np.random.default_rng(seed)
     count = stimulus.samples
@@ -511,7 +513,8 @@ def noise_record(density, stimulus, seed):
     frequency = np.arange(count // 2 + 1) * resolution
     level = np.zeros(frequency.size)
     level[1:] = density.at(frequency[1:]) * math.sqrt(2 * resolution)
-    phase = np.exp(2j * math.pi * generator.random(frequency.size))
+    turn_phase = turn * np.arange(frequency.size) / turns
+    phase = np.exp(2j * math.pi * (generator.random(frequency.size) + turn_phase))
     spectrum = (count / 2) * level * phase
     spectrum[-1] = abs(spectrum[-1])
     return np.fft.irfft(spectrum, n=count)

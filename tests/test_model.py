@@ -298,17 +298,28 @@ def test_network_noise_reaches_the_output(tmp_path, key, per_side):
                                   "c_sum": C2_FAST + 0.1e-12, key: density(LEVEL)})
     channel = model.load(write(tmp_path, parameters))
 
-    # The two sides' records add with random phases, which leaves a spread of
-    # 1 / sqrt(2 N) in the power of N bins, so the band holds some 500 bins.
-    stimulus = model.Stimulus(10e3, 5, 14, 1)
+    stimulus = model.Stimulus(10e3, 5, 12, 1)
     power = model.band_power(channel.record(stimulus, 0.0, 0.0, noise=7), stimulus,
-                             10e3, 1e6)
+                             10e3, 200e3)
 
-    bins = model.band_bins(stimulus, 10e3, 1e6)
+    bins = model.band_bins(stimulus, 10e3, 200e3)
     z2 = R2 / np.abs(1 + 2j * math.pi * bins * R2 * C2_FAST)
     resolution = bins[1] - bins[0]
     expected = float(np.sum(2 * per_side(z2) ** 2 * resolution))
-    assert 10 * math.log10(power / expected) == pytest.approx(0.0, abs=0.5)
+    assert 10 * math.log10(power / expected) == pytest.approx(0.0, abs=0.2)
+
+
+def test_noise_sources_add_without_spread():
+    stimulus = model.Stimulus(200e3, 127, 12, 0)
+    white = model.Density("white", [1.0, 1e9], [1e-9, 1e-9])
+    records = [model.noise_record(white, stimulus, 3, turn, 9) for turn in range(9)]
+
+    # bins 9 to 1268, 140 whole groups of 9, where the cross terms cancel exactly
+    resolution = 1 / (stimulus.samples * stimulus.step)
+    band = (9 * resolution, 1268 * resolution)
+    single = model.band_power(records[0], stimulus, *band)
+    total = model.band_power(sum(records), stimulus, *band)
+    assert total / single == pytest.approx(9.0, rel=1e-9)
 
 
 def test_band_bins_lie_inside_the_band():
