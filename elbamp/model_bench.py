@@ -437,13 +437,13 @@ def channel_at(runner, celsius):
 
     The curves stay those of the corner's own runs.
     """
-    hot = Runner(runner.path(f"noise_{label(celsius)}"), environment("SIGNOFF_NETLIST"),
-                 environment("SIGNOFF_HEADER"), temperature=celsius)
+    rerun = Runner(runner.path(f"noise_{label(celsius)}"), environment("SIGNOFF_NETLIST"),
+                   environment("SIGNOFF_HEADER"), temperature=celsius)
     parameters = json.loads(runner.path("parameters.json").read_text())
-    for block, values in noise_parameters(hot, celsius + ZERO_C).items():
+    for block, values in noise_parameters(rerun, celsius + ZERO_C).items():
         parameters[block].update(values)
-    hot.path("parameters.json").write_text(json.dumps(parameters, indent=1))
-    return model.load(hot.path("parameters.json"))
+    rerun.path("parameters.json").write_text(json.dumps(parameters, indent=1))
+    return model.load(rerun.path("parameters.json"))
 
 
 def label(celsius):
@@ -461,7 +461,7 @@ def main(argv=None):
                         environment("SIGNOFF_HEADER"))
         vdd = float(environment("SIGNOFF_VDD"))
         celsius = float(environment("SIGNOFF_TEMP"))
-        hot_celsius = noise_temperature()
+        noise_celsius = noise_temperature()
         tones = (TONE,) + tuple(tone for tone in SWEEP_TONES if args.sweep and tone != TONE)
         figures = build_parameters(runner, vdd, tones, celsius + ZERO_C)
         channel = model.load(runner.path("parameters.json"))
@@ -516,7 +516,7 @@ def main(argv=None):
 
         # dynamic range at the corner and at the noise row's temperature
         ranges = {}
-        for temperature in dict.fromkeys((celsius, hot_celsius)):
+        for temperature in dict.fromkeys((celsius, noise_celsius)):
             noisy_channel = channel if temperature == celsius else channel_at(runner,
                                                                               temperature)
             noisy = noisy_channel.record(stimulus, offset, peak, noise=NOISE_SEED)
