@@ -373,7 +373,7 @@ class Channel:
                 self.vcm_source - swing + self.noise["source_n"][index])
 
     def charges(self, x):
-        net, core, buf = self.network, self.core, self.follower
+        net, core, follower = self.network, self.core, self.follower
         q = np.zeros(11)
         dq = np.zeros((11, 11))
 
@@ -401,8 +401,8 @@ class Channel:
         # buffer inputs, differential half of their charge
         level = x[NODE_O]
         high, low = core.vcm_out + level, core.vcm_out - level
-        q[NODE_O] += (buf.charge(high) - buf.charge(low)) / 2
-        dq[NODE_O, NODE_O] += (buf.c_in(high) + buf.c_in(low)) / 2
+        q[NODE_O] += (follower.charge(high) - follower.charge(low)) / 2
+        dq[NODE_O, NODE_O] += (follower.c_in(high) + follower.c_in(low)) / 2
 
         q[W_P] = x[W_P]
         q[W_N] = x[W_N]

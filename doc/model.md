@@ -41,7 +41,11 @@ and 68.5 mV peak at each source), so the model and the transistor run see the sa
 The follower's omega_u and C_in are read at every tone that the model runs (200 kHz for the
 `model` bench, and also 40 kHz to 1 MHz for the sweeps of `model_sweep`), and a record at a tone
 that was not read stops with an error. The quadrature part of the closed follower's error gives
-omega_u. Its in-phase part, which comes from the finite DC gain, is not carried.
+omega_u. Its in-phase part, which comes from the finite DC gain, is not carried. At tt and
+mid-supply omega_u is 1.190e8 rad/s from 40 kHz to 400 kHz and 1.192e8 rad/s at 1 MHz, and C_in
+rises from 157.1 fF to 158.0 fF over the same tones (`model_sweep` of `review/datasheet.toml`
+on commit 2da186b). The frequency sweep then gives -68.8 dBc at 1 MHz, against -67.8 dBc from
+the transistors in the datasheet.
 
 Noise is added as periodic seeded records that carry each density exactly in every bin, with
 random phases. Every source takes the same random phases, and source n of the N sources is
@@ -49,9 +53,9 @@ turned further by 2 pi k n / N in bin k, which makes it a shifted copy of the ot
 uncorrelated with them. The cross terms of any two sources then cancel over every N adjacent
 bins, so the noise power of a band follows the densities without a periodogram spread. With
 independent random records, seeds 1, 11, 21 and 31 had given -0.19 dB to +0.12 dB in
-`noise_error_db` at tt. The sources are the OTA input,
-each buffer input, the noise current of each R1 and each R2 across its own resistor, and the
-4kTR_s of each mixer source in series with it. R_s is the source resistance read from
+`noise_error_db` at tt. The sources are the OTA input, each buffer input, the noise current of
+each R1 and each R2 across its own resistor, and the 4kTR_s of each mixer source in series with
+it. R_s is the source resistance read from
 `network.sp`, and T is the run's temperature. The resistors' currents are the short-circuit
 noise currents at the held pin and output of `network.sp`, each read through a noiseless CCVS.
 
@@ -80,15 +84,16 @@ to the precision of the table. The sweep's records hold 2^14 samples each. Over 
 |---|---|---|---|---|
 | One buffer at 200 kHz on 50 pF, 1.90 V plus 0.513 V peak | -86.54 dBc | -86.35 dBc | 0.19 dB | `buffer_error_db` of the model bench |
 | Channel at 1.0 Vpp | -102.1 dBc | -102.4 dBc | 0.3 dB | `hd3_sweep` at tt, `model_sweep` |
+| Channel at 1.3 Vpp, 43.4 mV peak at each source for both | -100.82 dBc | -101.08 dBc | 0.26 dB | `hd3_error_1v3_db` of the model bench |
 | Channel at 1.6 Vpp | -106.1 dBc | -106.4 dBc | 0.3 dB | `hd3_sweep` at tt, `model_sweep` |
-| Channel at 1.3 Vpp, both at 45.6 mV source peak | -100.82 dBc | -101.08 dBc | 0.26 dB | `hd3_error_1v3_db` of the model bench |
 | Channel at 2.05 Vpp, the hd3 row's condition | -106.44 dBc | -105.42 dBc | 1.02 dB | `hd3_error_db` of the model bench |
 
 The 1.3 Vpp row lies off the buffers' null (see below), so it checks the agreement where the
 buffers' share of HD3 counts. Its transistor run is `benches/hd3.sp` with vpeak set by the bench
 to the source peak that gives 1.3 Vpp in the model's clean record, and the model runs the same
-peak. The 1.0 Vpp, 1.3 Vpp and 1.6 Vpp rows are within 0.3 dB, and the hd3 row's condition shows
-the largest difference of the sweep near its crest.
+peak. The 1.3 Vpp row and the noise figures below are from the `model` bench of `signoff sim
+signoff/elbamp.toml model --corner tt` on commit 22cab7d, which gave the other rows of the table
+unchanged.
 
 The first step failed at first by 4.5 dB, because omega_u was read from the open-loop gain, which
 misses the loads of the closed follower on its input stage (`doc/failures.md`, note 12). The
@@ -116,15 +121,15 @@ nominal gain of 10 from the pins to the output. The bench prints both figures an
 
 | Condition | Transistors | Model | Difference | Run |
 |---|---|---|---|---|
-| Mixer source noisy, as in the bench | 16.07 uVrms | 16.29 uVrms | 0.12 dB | `noise_error_db` of the model bench |
-| Mixer source noiseless | 14.92 uVrms | 15.08 uVrms | 0.09 dB | scratch run on the bench's files |
-| Mixer source noiseless, R1 noise as the former model placed it | 14.92 uVrms | 17.73 uVrms | 1.50 dB | scratch run on the bench's files |
+| Mixer source noisy, as in the bench | 16.07 uVrms | 15.95 uVrms | 0.07 dB | `noise_error_db` of the model bench |
+| Mixer source noiseless | 14.92 uVrms | 14.81 uVrms | 0.06 dB | scratch run on the bench's files |
+| Mixer source noiseless, R1 noise as the former model placed it | 14.92 uVrms | 17.38 uVrms | 1.33 dB | scratch run on the bench's files |
 
 The scratch runs used the parameters and the `channel_noise.sp` deck of the bench's tt run, with
 the rppd of the mixer source replaced by a noiseless resistor of the same value read from
 `network.sp` in the transistor run, and the source noise set to zero in the model. The former
-model's placement was reproduced by scaling R1's noise current by (R1 + R_s) / R1. With the
-tone running, as the former bench measured it, the former model gave 17.45 uVrms (1.35 dB).
+model's placement was reproduced by scaling R1's noise current by (R1 + R_s) / R1, which gives
+the same output noise below the R2 C2 pole.
 
 The former model took the noise current of R1 with the pin driven from zero impedance and
 injected all of it into the summing node. With the 1 kOhm source in place only R1 / (R1 + R_s),
@@ -141,11 +146,25 @@ frequency with the tt densities gives the shares below, referred to the input as
 | Mixer source (1.0 kOhm), both sides | 6.1 uVrms |
 | R2 (30 kOhm), both sides | 4.5 uVrms |
 | Sum | 16.3 uVrms |
-| R1 with the former injection, no source noise | 17.8 uVrms in all |
 
-The remaining 0.12 dB lies within the spread of the OTA's input-referred density. That density
-is taken with the OTA's outputs unloaded and its CMFB sense inputs open, while in the channel the
-buffers load the outputs and drive the sense inputs.
+With a noiseless source the same calculation gives 15.1 uVrms, and 17.8 uVrms with R1's current
+injected as the former model did.
+
+The remaining 0.07 dB lies mostly from 1 MHz to 2 MHz, where the model's density is 0.12 dB below
+the transistors'. From 30 kHz to 1 MHz the two agree within 0.05 dB. From 10 kHz to 30 kHz the
+transistors' density is 0.9 dB above the model's, a flicker part that the block runs do not
+carry, but these bins are 1 % of the band. Neither part was traced further.
+
+The table gives the dynamic range and the model's noise in the noisy record at tt, with the tone
+running.
+
+| Noise taken at | Input-referred noise, 10 kHz to 2 MHz | Dynamic range over 2 MHz |
+|---|---|---|
+| 27 C, the corner's runs | 15.95 uVrms | 72.77 dB |
+| 85 C, the noise row's temperature | 17.96 uVrms | 71.76 dB |
+
+`dr_db` is 71.76 dB. Before the source noise was added and R1's noise placed across R1, the bench
+gave 72.0 dB at 27 C with 17.4 uVrms.
 
 ## 3 Planted distortion fault
 
@@ -164,6 +183,9 @@ buffer curves from the earlier run with the ideal reference, and a 4096-sample r
 | 1.6 um | -73.3 dBc | -72.7 dBc | 2.042 Vpp |
 | 1 um | -65.8 dBc | -65.2 dBc | 2.032 Vpp |
 | 0.8 um (the fault) | -60.3 dBc | -59.8 dBc | 2.021 Vpp |
+
+On commit 22cab7d the `model` bench on a copy of the tree with the patch applied gave -60.27 dBc
+from the transistors and -59.76 dBc from the model, so `hd3_model` fails as it must.
 
 A slip in the buffers' class-AB bias was tried first and rejected, because the model does not
 follow it (section 4).
