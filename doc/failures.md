@@ -139,3 +139,46 @@ asked for at least 200 rows, so the fit ran across the gap. The bench now keeps 
 file and fails on any gap in the 10 mV grid of rows. The rerun of the `model` bench at tt on commit
 c0719d7 read all 231 rows and gave -105.423 dBc against -105.421 dBc, with model_agreement at
 1.017 dB against 1.018 dB.
+
+## 14 Common-mode margin at fast_hot with the doubled tail
+
+With the first-stage tail raised from 80 uA to 160 uA and the CMFB-steered load left at 24 uA a
+side, the common-mode loop crossed at 3.36 MHz instead of 2.76 MHz and kept only 51.4 deg at
+fast_hot on 50 pF (schematic run, limit 50 deg). The path that raised the crossover was not
+traced. The fix moves the side current into the fixed loads (MNfixp and MNfixn 160/4 um) and
+cuts the steered share to 16 uA (MNcmp and MNcmn 40/4 um), which gives 70.6 deg there.
+
+## 15 Stale netlist after a scratch copy
+
+A scratch script copied a size variant over `build/elbamp_core.spice`, which was then newer than
+the schematic, so `make netlists` kept it after the schematic was edited and the first full run
+of the new first stage simulated the old one. The run was stopped and repeated. Scratch variants
+are now written to their own folders, and a target touched by hand is removed before make.
+
+## 16 Model noise 1.35 dB above the transistors
+
+The model took R1's noise current with the pin driven from zero impedance and injected all of it
+into the summing node, but with the mixer's 1 kOhm source only R1/(R1 + Rs) = 0.75 of that
+current reaches the virtual ground and the rest returns through the source. R1 is the largest
+noise source of the channel, so the model read 17.4 uVrms against 14.9 uVrms with a noiseless
+source (tt). The network run now reads the short-circuit noise currents of R1 and R2 at their
+held terminals and the model places each one across its own resistor, and the source makes its
+own 4kTR noise. The model then reads within 0.07 dB of a `.noise` run of the same netlists.
+
+## 17 Model noise at 85 C read 162 uVrms
+
+In a development run the 85 C repeat of the noise block runs also replaced the source resistance
+of the corner, so the signal gain of the model moved and the tone landed in the noise band. Only
+the noise densities are now taken from the 85 C runs.
+
+## 18 Model noise figure moved with the seed
+
+The band noise of the model moved by -0.19 dB to +0.12 dB over four seeds, because the cross
+terms of independent random-phase sources do not cancel in one record. The sources now share one
+set of random phases, each turned apart bin by bin, so the cross terms cancel and the figure does
+not depend on the seed.
+
+## 19 A model test that compared nothing
+
+A new noise test passed whatever the model did, because `pytest.approx` keeps a default absolute
+tolerance of 1e-12, larger than the noise powers it compared. The test now compares a ratio.
