@@ -25,11 +25,11 @@ Cload out   0     50p
 
 * Between the dominant pole and crossover the gain is gm/(2 pi f Cc), so gm
 * is read at 1 MHz against the typical Miller capacitance of both caps
-* (4.34 pF). A corner shift of Cc scales every point alike and leaves
+* (4.81 pF). A corner shift of Cc scales every point alike and leaves
 * gm_dev_pct unchanged. A point counts as failed when a run does not finish
 * or the output settles more than 50 mV from the input.
 .control
-let cc        = 4.34e-12
+let cc        = 4.81e-12
 let fgm       = 1e6
 let vcm_first = 0.75
 let vcm_step  = 0.05

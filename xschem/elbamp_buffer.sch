@@ -191,86 +191,89 @@ T {1:2, the P pair alone has the
 lower gm/Id, so it needs 3x
 tail for the mid gm} 1560 950 0 0 0.18 0.18 {}
 T {folded-cascode summing circuit} 0 1120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MP5 l=0.5u w=19.2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MP5 l=0.5u w=96u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l101 sig_type=std_logic lab=fpl}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l102 sig_type=std_logic lab=gtop}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {top mirror, 3 x MPA1 so the
-floating source carries 10 uA} -40 1250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 1200 0 0 {name=MP6 l=0.5u w=19.2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {top mirror, 15 x MPA1, so the
+floating source carries 5 x 14 uA,
+more than the 60 uA N tail, and
+MP8 cannot cut off in a slew} -40 1250 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 1200 0 0 {name=MP6 l=0.5u w=96u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 1230 0 1 {name=l105 sig_type=std_logic lab=fpr}
 C {devices/lab_pin.sym} 300 1200 0 0 {name=l106 sig_type=std_logic lab=gtop}
 C {devices/lab_pin.sym} 340 1170 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 340 1200 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {as MP5} 280 1250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1200 0 0 {name=MP7 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 1200 0 0 {name=MP7 l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 1230 0 1 {name=l109 sig_type=std_logic lab=gtop}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l110 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 660 1170 0 1 {name=l111 sig_type=std_logic lab=fpl}
 C {devices/lab_pin.sym} 660 1200 0 1 {name=l112 sig_type=std_logic lab=vdd}
 T {cascode, 0.26 V over
 saturation at tt} 600 1250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 1200 0 0 {name=MP8 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 1200 0 0 {name=MP8 l=0.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1230 0 1 {name=l113 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=l114 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 980 1170 0 1 {name=l115 sig_type=std_logic lab=fpr}
 C {devices/lab_pin.sym} 980 1200 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {as MP7} 920 1250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1200 0 0 {name=MN5 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1200 0 0 {name=MN5 l=0.5u w=40u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1170 0 1 {name=l117 sig_type=std_logic lab=fbl}
 C {devices/lab_pin.sym} 1260 1200 0 0 {name=l118 sig_type=std_logic lab=gbot}
 C {devices/lab_pin.sym} 1300 1230 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 1200 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {bottom mirror, 3 x MNA1} 1240 1250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MN6 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bottom mirror, 15 x MNA1, as MP5} 1240 1250 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MN6 l=0.5u w=40u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l121 sig_type=std_logic lab=fbr}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l122 sig_type=std_logic lab=gbot}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1200 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {as MN5} 1560 1250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1200 0 0 {name=MN7 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1920 1200 0 0 {name=MN7 l=0.5u w=40u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 1170 0 1 {name=l125 sig_type=std_logic lab=gbot}
 C {devices/lab_pin.sym} 1900 1200 0 0 {name=l126 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1940 1230 0 1 {name=l127 sig_type=std_logic lab=fbl}
 C {devices/lab_pin.sym} 1940 1200 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {cascode, 0.26 V over
 saturation at tt} 1880 1250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1200 0 0 {name=MN8 l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1200 0 0 {name=MN8 l=0.5u w=40u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 1170 0 1 {name=l129 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 2220 1200 0 0 {name=l130 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 2260 1230 0 1 {name=l131 sig_type=std_logic lab=fbr}
 C {devices/lab_pin.sym} 2260 1200 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {as MN7} 2200 1250 0 0 0.18 0.18 {}
 T {floating source, class-AB control and output} 0 1420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MP9 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MP9 l=0.5u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l133 sig_type=std_logic lab=gbot}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l134 sig_type=std_logic lab=vabp}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l135 sig_type=std_logic lab=gtop}
 C {devices/lab_pin.sym} 20 1500 0 1 {name=l136 sig_type=std_logic lab=vdd}
 T {floating source, replica
-of MP10} -40 1550 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 1500 0 0 {name=MN9 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+of MP10, five units} -40 1550 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1500 0 0 {name=MN9 l=0.5u w=20u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 1470 0 1 {name=l137 sig_type=std_logic lab=gtop}
 C {devices/lab_pin.sym} 300 1500 0 0 {name=l138 sig_type=std_logic lab=vabn}
 C {devices/lab_pin.sym} 340 1530 0 1 {name=l139 sig_type=std_logic lab=gbot}
 C {devices/lab_pin.sym} 340 1500 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {floating source, replica
-of MN10} 280 1550 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 1500 0 0 {name=MP10 l=0.5u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+of MN10, five units} 280 1550 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 1500 0 0 {name=MP10 l=0.5u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 1530 0 1 {name=l141 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 620 1500 0 0 {name=l142 sig_type=std_logic lab=vabp}
 C {devices/lab_pin.sym} 660 1470 0 1 {name=l143 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 660 1500 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {class-AB control, about
-10 uA at rest} 600 1550 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1500 0 0 {name=MN10 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {class-AB control, five units,
+about 45 uA at rest. Its current
+is the slew current while MP8 is off} 600 1550 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1500 0 0 {name=MN10 l=0.5u w=20u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1470 0 1 {name=l145 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 940 1500 0 0 {name=l146 sig_type=std_logic lab=vabn}
 C {devices/lab_pin.sym} 980 1530 0 1 {name=l147 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 980 1500 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {class-AB control, about
-7 uA at rest} 920 1550 0 0 0.18 0.18 {}
+T {class-AB control, five units,
+about 30 uA at rest} 920 1550 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1500 0 0 {name=MPO l=0.5u w=480u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1530 0 1 {name=l149 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1260 1500 0 0 {name=l150 sig_type=std_logic lab=gp}
@@ -285,21 +288,26 @@ C {devices/lab_pin.sym} 1620 1530 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {gm/Id 10 at 0.84 mA, 8 mS} 1560 1550 0 0 0.18 0.18 {}
 T {Miller compensation} 0 1720 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RZP w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RZP w=2e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l157 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l158 sig_type=std_logic lab=zp}
-T {2.1 kOhm, puts a left-half-plane
-zero near the output pole} -40 1850 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 320 1800 0 0 {name=CCP model=cap_cmim w=38e-6 l=38e-6 m=1 spiceprefix=X}
+T {9 um, about 1.2 kOhm. The return
+ratio flattens near gm_in x Rz above
+the zero, so Rz sets the gain margin
+on 10 pF (12.4 dB at fast_cold_wcs;
+9.7 dB with 12 um)} -40 1850 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 320 1800 0 0 {name=CCP model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1770 0 1 {name=l159 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 320 1830 0 1 {name=l160 sig_type=std_logic lab=out}
-T {2.17 pF, keeps 64 deg in place
-on 50 pF at the fast corners} 280 1850 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 640 1800 0 0 {name=RZN w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2.41 pF, brings the zero back
+near the 50 pF output pole for
+62 deg at tt. Slew is the tail
+current over both caps} 280 1850 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 640 1800 0 0 {name=RZN w=2e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 640 1770 0 1 {name=l161 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 640 1830 0 1 {name=l162 sig_type=std_logic lab=zn}
 T {as RZP} 600 1850 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 960 1800 0 0 {name=CCN model=cap_cmim w=38e-6 l=38e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 1800 0 0 {name=CCN model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 1770 0 1 {name=l163 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 960 1830 0 1 {name=l164 sig_type=std_logic lab=out}
 T {as CCP} 920 1850 0 0 0.18 0.18 {}
