@@ -196,10 +196,10 @@ C {devices/lab_pin.sym} 20 1230 0 1 {name=l101 sig_type=std_logic lab=fpl}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l102 sig_type=std_logic lab=gtop}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {top mirror, 15 x MPA1, so the
-floating source carries 5 x 14 uA,
-more than the 60 uA N tail, and
-MP8 cannot cut off in a slew} -40 1250 0 0 0.18 0.18 {}
+T {top mirror, 15 x MPA1. The floating
+source carries about 120 uA at tt,
+above the 60 uA N tail, so MP8 and
+MN8 stay on in a slew} -40 1250 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 1200 0 0 {name=MP6 l=0.5u w=96u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 1230 0 1 {name=l105 sig_type=std_logic lab=fpr}
 C {devices/lab_pin.sym} 300 1200 0 0 {name=l106 sig_type=std_logic lab=gtop}
@@ -265,15 +265,14 @@ C {devices/lab_pin.sym} 620 1500 0 0 {name=l142 sig_type=std_logic lab=vabp}
 C {devices/lab_pin.sym} 660 1470 0 1 {name=l143 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 660 1500 0 1 {name=l144 sig_type=std_logic lab=vdd}
 T {class-AB control, five units,
-about 45 uA at rest. Its current
-is the slew current while MP8 is off} 600 1550 0 0 0.18 0.18 {}
+about 65 uA at rest} 600 1550 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 1500 0 0 {name=MN10 l=0.5u w=20u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1470 0 1 {name=l145 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 940 1500 0 0 {name=l146 sig_type=std_logic lab=vabn}
 C {devices/lab_pin.sym} 980 1530 0 1 {name=l147 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 980 1500 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {class-AB control, five units,
-about 30 uA at rest} 920 1550 0 0 0.18 0.18 {}
+about 55 uA at rest} 920 1550 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1500 0 0 {name=MPO l=0.5u w=480u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1530 0 1 {name=l149 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1260 1500 0 0 {name=l150 sig_type=std_logic lab=gp}
