@@ -191,16 +191,17 @@ T {1:2, the P pair alone has the
 lower gm/Id, so it needs 3x
 tail for the mid gm} 1560 950 0 0 0.18 0.18 {}
 T {folded-cascode summing circuit} 0 1120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MP5 l=0.5u w=96u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MP5 l=0.5u w=57.6u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l101 sig_type=std_logic lab=fpl}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l102 sig_type=std_logic lab=gtop}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {top mirror, 15 x MPA1. The floating
-source carries about 120 uA at tt,
+T {top mirror, 9 x MPA1. The floating
+source carries about 86 uA at tt,
 above the 60 uA N tail, so MP8 and
-MN8 stay on in a slew} -40 1250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 1200 0 0 {name=MP6 l=0.5u w=96u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+MN8 stay on in a slew. At 15 x the
+output rest current fell to 720 uA} -40 1250 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 1200 0 0 {name=MP6 l=0.5u w=57.6u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 1230 0 1 {name=l105 sig_type=std_logic lab=fpr}
 C {devices/lab_pin.sym} 300 1200 0 0 {name=l106 sig_type=std_logic lab=gtop}
 C {devices/lab_pin.sym} 340 1170 0 1 {name=l107 sig_type=std_logic lab=vdd}
@@ -219,13 +220,13 @@ C {devices/lab_pin.sym} 940 1200 0 0 {name=l114 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 980 1170 0 1 {name=l115 sig_type=std_logic lab=fpr}
 C {devices/lab_pin.sym} 980 1200 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {as MP7} 920 1250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1200 0 0 {name=MN5 l=0.5u w=40u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1200 0 0 {name=MN5 l=0.5u w=24.3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1170 0 1 {name=l117 sig_type=std_logic lab=fbl}
 C {devices/lab_pin.sym} 1260 1200 0 0 {name=l118 sig_type=std_logic lab=gbot}
 C {devices/lab_pin.sym} 1300 1230 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 1200 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {bottom mirror, 15 x MNA1, as MP5} 1240 1250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MN6 l=0.5u w=40u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bottom mirror, 9 x MNA1, as MP5} 1240 1250 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=MN6 l=0.5u w=24.3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1170 0 1 {name=l121 sig_type=std_logic lab=fbr}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l122 sig_type=std_logic lab=gbot}
 C {devices/lab_pin.sym} 1620 1230 0 1 {name=l123 sig_type=std_logic lab=vss}
@@ -265,14 +266,14 @@ C {devices/lab_pin.sym} 620 1500 0 0 {name=l142 sig_type=std_logic lab=vabp}
 C {devices/lab_pin.sym} 660 1470 0 1 {name=l143 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 660 1500 0 1 {name=l144 sig_type=std_logic lab=vdd}
 T {class-AB control, five units,
-about 65 uA at rest} 600 1550 0 0 0.18 0.18 {}
+about 46 uA at rest} 600 1550 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 1500 0 0 {name=MN10 l=0.5u w=20u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 1470 0 1 {name=l145 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 940 1500 0 0 {name=l146 sig_type=std_logic lab=vabn}
 C {devices/lab_pin.sym} 980 1530 0 1 {name=l147 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 980 1500 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {class-AB control, five units,
-about 55 uA at rest} 920 1550 0 0 0.18 0.18 {}
+about 40 uA at rest} 920 1550 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1500 0 0 {name=MPO l=0.5u w=480u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 1530 0 1 {name=l149 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1260 1500 0 0 {name=l150 sig_type=std_logic lab=gp}
