@@ -288,22 +288,22 @@ C {devices/lab_pin.sym} 1620 1530 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {gm/Id 10 at 0.84 mA, 8 mS} 1560 1550 0 0 0.18 0.18 {}
 T {Miller compensation} 0 1720 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RZP w=2e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RZP w=2e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1770 0 1 {name=l157 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 0 1830 0 1 {name=l158 sig_type=std_logic lab=zp}
-T {9 um, about 1.2 kOhm. The return
+T {8.5 um, about 1.1 kOhm. The return
 ratio flattens near gm_in x Rz above
 the zero, so Rz sets the gain margin
-on 10 pF (12.4 dB at fast_cold_wcs;
-9.7 dB with 12 um)} -40 1850 0 0 0.18 0.18 {}
+on 10 pF (12.2 dB at fast_cold_wcs,
+11.7 dB with 9 um)} -40 1850 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 320 1800 0 0 {name=CCP model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1770 0 1 {name=l159 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 320 1830 0 1 {name=l160 sig_type=std_logic lab=out}
 T {2.41 pF, brings the zero back
 near the 50 pF output pole for
-62 deg at tt. Slew is the tail
-current over both caps} 280 1850 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 640 1800 0 0 {name=RZN w=2e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+60 deg at the fast corners. Slew
+is the tail current over both caps} 280 1850 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 640 1800 0 0 {name=RZN w=2e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 640 1770 0 1 {name=l161 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 640 1830 0 1 {name=l162 sig_type=std_logic lab=zn}
 T {as RZP} 600 1850 0 0 0.18 0.18 {}
