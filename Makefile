@@ -94,8 +94,9 @@ BAND       = stb_differential stb_common_mode stb_buffer hd3_band
 HD3_TONES  = 100k,200k,500k,1Meg,1.5Meg,2Meg
 
 # HD3 against amplitude at the channel and OTA outputs, the buffer gm that
-# explains it, and the hd3 run at 3.0 V with and without the input offset
-hd3-sweep: netlists venv layout
+# explains it, the hd3 run at 3.0 V with and without the input offset, and
+# HD3 against frequency
+hd3-sweep: netlists venv layout hd3-frequency
 	$(REVIEW) hd3_sweep --corner tt,slow_hot --at vpeak=$(HD3_VPEAK) --out build/hd3_sweep/channel
 	$(REVIEW) hd3_ota --corner tt,slow_hot --at vpeak=$(HD3_VPEAK) --out build/hd3_sweep/ota
 	$(REVIEW) buffer_gm --corner tt,slow_hot --out build/hd3_sweep/buffer_gm
@@ -173,18 +174,16 @@ clean:
 PLOTS     = build/plots
 MODEL     = $(PLOTS)/model
 DATASHEET = $(RUN) signoff sim review/datasheet.toml -j $(JOBS)
-HD3_FSIG  = 40k,100k,200k,400k,700k,1Meg
 
-# HD3 against amplitude is read from the runs of make hd3-sweep, which this
-# target does not repeat. The model's sweep bench writes its two CSV files
-# into its own run folder at tt.
+# HD3 against amplitude and against frequency is read from the runs of make
+# hd3-sweep and make hd3-frequency, which this target does not repeat. The
+# model's sweep bench writes its two CSV files into its own run folder at tt.
 plots: netlists venv layout
 	$(DATASHEET) ac --corner $(CORNERS) --out $(PLOTS)/ac
 	$(DATASHEET) noise --corner tt --at temp=27,85 --out $(PLOTS)/noise
 	$(DATASHEET) stb_differential stb_common_mode stb_buffer --corner tt \
 	    --at cload=10p,50p --out $(PLOTS)/stb
 	$(DATASHEET) step --corner tt --out $(PLOTS)/step
-	$(DATASHEET) hd3_frequency --corner tt --at fsig=$(HD3_FSIG) --out $(PLOTS)/hd3_frequency
 	$(DATASHEET) model_sweep --corner tt --out $(MODEL)
 	$(RUN) PYTHONPATH=. python3 doc/plots.py --runs $(PLOTS) --sweep build/hd3_sweep/channel \
-	    --model $(MODEL)/spec/model_sweep/tt --out doc/plots
+	    --frequency build/hd3_frequency --model $(MODEL)/spec/model_sweep/tt --out doc/plots

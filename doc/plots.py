@@ -257,19 +257,22 @@ def draw_amplitude(loaded, path):
 
 
 def load_frequency(runs, model):
-    points = [third_harmonic(folder)
-              for folder in run_folders(runs / "hd3_frequency", "hd3_frequency", "tt_fsig")]
-    frequency, _, hd3 = np.array(sorted(points)).T
-    return {"tt": (frequency, hd3),
-            "model, tt": read_model(model, "model_hd3_frequency.csv",
-                                    ("frequency_hz", "hd3_dbc"))}
+    curves = {}
+    for corner in SWEEP:
+        points = [third_harmonic(folder)
+                  for folder in run_folders(runs, "hd3_band", f"{corner}_fsig")]
+        frequency, _, hd3 = np.array(sorted(points)).T
+        curves[corner] = (frequency, hd3)
+    curves["model, tt"] = read_model(model, "model_hd3_frequency.csv",
+                                     ("frequency_hz", "hd3_dbc"))
+    return curves
 
 
 def draw_frequency(curves, path):
     draw_hd3(curves, path, "Frequency (Hz)",
-             "HD3 against frequency, 2 Vpp output, 50 mV input offset", True)
+             "HD3 against frequency, 2.05 Vpp output, 50 mV input offset", True)
     frequencies = ", ".join(f"{value / 1e3:g}k" for value in curves["tt"][0])
-    return f"hd3_frequency at tt ({frequencies} Hz) and the model"
+    return f"hd3_band at {', '.join(SWEEP)} ({frequencies} Hz) and the model"
 
 
 def show_limit(axes):
@@ -295,6 +298,8 @@ def main(argv=None):
                         help="folder of the datasheet runs (default build/plots)")
     parser.add_argument("--sweep", type=Path, default=Path("build/hd3_sweep/channel"),
                         help="HD3 amplitude sweep of make hd3-sweep")
+    parser.add_argument("--frequency", type=Path, default=Path("build/hd3_frequency"),
+                        help="HD3 frequency sweep of make hd3-frequency")
     parser.add_argument("--model", type=Path, required=True,
                         help="folder of model_hd3_amplitude.csv and model_hd3_frequency.csv")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"),
@@ -309,7 +314,7 @@ def main(argv=None):
             "return_ratio.png":  (draw_loops,     load_loops(args.runs)),
             "step.png":          (draw_step,      load_step(args.runs)),
             "hd3_amplitude.png": (draw_amplitude, load_amplitude(args.sweep, args.model)),
-            "hd3_frequency.png": (draw_frequency, load_frequency(args.runs, args.model)),
+            "hd3_frequency.png": (draw_frequency, load_frequency(args.frequency, args.model)),
         }
     except MeasureError as error:
         sys.stderr.write(f"plots.py: {' '.join(str(error).split())}\n")
