@@ -2,13 +2,14 @@
 elbamp design review
 ====================
 
-The plan of the channel was reviewed against the specification before any design work, by
-reading and hand calculation only, and its findings are DR1 to DR7. The channel as first built
-was then reviewed in the same way, from its netlists, operating points and sign-off raw files at
-every corner and at the crossings, with runs outside CI, and those findings are RV1 to RV8. Each
-finding is a failing case that the review could show. The status of the DR findings is from the
-schematic netlists of commit 75dddf9 with estimated wire loads, and each RV status that rests on
-a run names it in section 2.
+The plan of the channel was reviewed against the specification before any design work, by reading
+and hand calculation only, and its findings are DR1 to DR7. The channel as first built was then
+reviewed in the same way, from its netlists, operating points and sign-off raw files at every corner
+and at the crossings, with runs outside CI, and those findings are RV1 to RV8. The channel signed
+off with the core drawn was reviewed once more, with runs outside CI at the band edge, on the buffer
+loop and on the model's noise, and those findings are RV9 to RV16. Each finding is a failing case
+that the review could show. The status of the DR findings is from the schematic netlists of commit
+75dddf9 with estimated wire loads, and each RV status that rests on a run names it in section 2.
 
 1 Findings
 ==========
@@ -192,6 +193,85 @@ and its status, are listed in the table below.
      - The recorded run
      - Fixed. At tt and 3.0 V, HD3 is -95.7 dBc with 50 mV of offset and -98.0 dBc without it
        (crossings record, section 3)
+   * - RV9
+     - At 2 Vpp with 50 mV of offset on 50 pF, HD3 was -67.8 dBc at 1 MHz at tt and -66.9 dBc
+       at slow_hot, and -49.3 dBc at 2 MHz at tt. The OTA's input pair (400/1 um at 40 uA a
+       side) carried the Miller current with a differential input of about Vout f / GBW, and
+       the 200 kHz row could not see it
+     - serious
+     - First-stage tail doubled to 160 uA with the pair kept at 400/1 um (gm/Id 13 instead of
+       18), so the Miller current is a smaller share of the tail and the loop crosses over near
+       7.5 MHz instead of 5 MHz. Source degeneration was weighed by hand and not taken, because
+       its noise and the split wells cost more than the larger tail (section 2.5)
+     - Project rows hd3_band (1 MHz, every corner) and hd3_band_edge (2 MHz, stretch), THD
+       printed beside HD3, ``make crossings-band`` and ``make hd3-frequency``
+     - hd3_band met: at most -71.1 dBc (fast_hot). hd3_band_edge missed: -48.5 dBc at
+       slow_hot, -51.6 dBc at tt (stretch). With ideal followers the OTA alone reads -85 dBc or
+       better at 1 MHz at every corner, so the buffers set the 1 MHz figure
+   * - RV10
+     - The buffer's nulling resistors (2.1 kOhm) cancelled the 50 pF output pole and left the
+       return ratio flat on 10 pF, with 5.5 dB of gain margin near 190 MHz at ff, 3.6 V, -40 C
+       with wcs passives
+     - serious
+     - Rz 8.5 um (about 1.1 kOhm) with Cc 40 x 40 um (2.41 pF), which lowers the plateau of the
+       return ratio above the zero
+     - Project row gm_buffer (10 pF and 50 pF, every corner), the pm_buffer row, and
+       ``make crossings-band``
+     - gm_buffer met: at least 14.3 dB (slow_cold, 10 pF). pm_buffer at least 54.3 deg
+       (fast_hot, 50 pF) against 65.2 deg before, of which about 6 deg go to the faster outer
+       loops of RV9. The crossings are in the crossings record, section 6
+   * - RV11
+     - The model's input noise was 17 % above the transistors' with a noiseless source, the
+       source made no noise, and the dynamic range was given at 27 C only
+     - serious
+     - R1's and R2's noise currents are placed across their own resistors (R1's was injected
+       whole into the summing node, which ignores the share that returns through the 1 kOhm
+       source), the source makes 4kTR at the run's temperature, and the noise runs are repeated
+       at 85 C
+     - Project row model_noise (noise_error_db at most 0.5 dB at tt), dr_27c_db and dr_85c_db,
+       and the stretch row on the lower of the two
+     - Fixed. noise_error_db 0.05 dB, dynamic range 73.2 dB at 27 C and 72.3 dB at 85 C
+   * - RV12
+     - The buffer's omega_u was read at the tone that agreed best and served every tone, and the
+       agreement was judged only at 2.05 Vpp, where the buffers' share passes through a null
+     - minor
+     - The follower's complex error is read at each tone that the model runs, and the agreement
+       is printed also at 1.3 Vpp
+     - The model bench's hd3_error_1v3_db
+     - Fixed in the bench. At 1.3 Vpp the model is within 0.6 dB. At 2.05 Vpp the model now
+       passes through a deep null that the transistors do not (model_agreement, section 2.6)
+   * - RV13
+     - The model does not follow the buffer's class-AB bias or its ringing
+     - minor
+     - Written in the model description and the datasheet, with the runs that show it
+     - Channel model description, section on its limits
+     - Fixed (document)
+   * - RV14
+     - The datasheet said every corner had typical passives
+     - minor, document
+     - Operating conditions corrected: wcs passives at the slow corners, bcs at the fast ones
+     - The datasheet, section 3
+     - Fixed
+   * - RV15
+     - The input pair's own well is not in the capacitance-only extraction
+     - minor
+     - A hand estimate and one run with it added at tt
+     - The run of section 2.5
+     - Recorded. About 0.24 pF at 0 V (125 fF at the bias) moves HD3 at 1 MHz by 0.01 dB and
+       pm_common_mode by 0.4 deg at tt and 0.5 deg at fast_hot, and leaves pm_differential
+       unchanged
+   * - RV16
+     - At slow_cold the buffer's output ramped at 3.1 V/us near the top of its swing, where
+       2 Vpp at 2 MHz needs 6.3 V/us. MP8 cuts off in a slew and only the 14 uA to 16 uA of the
+       floating source is left to charge both Miller capacitors
+     - serious
+     - The summing circuit and the class-AB control five times wider, so that the summing
+       bias exceeds the largest tail, with its mirrors at nine units so that the output stage
+       keeps its rest current
+     - Project row slew (at least 9.4 V/us, every corner, channel and one buffer, rising and
+       falling, near both ends of the swing)
+     - slew met: at least 9.81 V/us (slow_hot, one buffer falling from the upper end). The
+       buffer's supply current rises from 1.00 mA to 1.16 mA at tt
 
 2 Runs
 ======
