@@ -62,8 +62,10 @@ of section 8 add the passives crossed against the transistors.
 
 ## 4 Electrical characteristics
 
+### 4.1 Rows of the specification
+
 The table gives every row of the specification at the five corners. The transistor figures come
-from `signoff run signoff/elbamp.toml` on commit e5e460d, in which the core is its extracted
+from `signoff run signoff/elbamp.toml` on commit RUN_COMMIT, in which the core is its extracted
 layout with capacitance only and the bias block, buffers and network are schematics with
 estimated wire loads (the column "Netlist" calls this "extracted core"). The model rows come from
 the `model` bench of the same run, at tt only, where the specification compares the model with the
@@ -72,28 +74,52 @@ worst of three starts counted from the last stimulus.
 
 | Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| Transient gain at 100 kHz, 50 mV offset | 19.6 dB to 20.4 dB | 19.995 dB | 19.995 dB | 19.993 dB | 19.997 dB | 19.995 dB | extracted core |
-| Gain at 100 kHz (AC) | 19.6 dB to 20.4 dB | 19.995 dB | 19.995 dB | 19.993 dB | 19.997 dB | 19.995 dB | extracted core |
-| -3 dB bandwidth, 50 pF | at least 2 MHz | 4.06 MHz | 3.97 MHz | 3.09 MHz | 5.57 MHz | 4.29 MHz | extracted core |
-| HD3, 200 kHz, 2.05 Vpp, 50 mV offset, 50 pF | at most -66 dBc | -106.4 dBc | -95.8 dBc | -92.6 dBc | -111.1 dBc | -99.5 dBc | extracted core |
-| Input noise, 10 kHz to 2 MHz, at 85 C | at most 35 uVrms | 22.3 uVrms | 23.1 uVrms | 23.1 uVrms | 21.4 uVrms | 21.4 uVrms | extracted core |
-| Phase margin, differential loop | at least 55 deg | 77.4 deg | 79.9 deg | 78.3 deg | 76.7 deg | 75.2 deg | extracted core |
-| Phase margin, common-mode loop | at least 50 deg | 65.7 deg | 69.8 deg | 67.0 deg | 64.1 deg | 60.5 deg | extracted core |
-| Phase margin, buffer loop | at least 50 deg | 70.0 deg | 75.1 deg | 72.7 deg | 65.9 deg | 65.2 deg | extracted core |
-| Startup after the supply ramp | at most 50 us | 0.91 us | 0.92 us | 0.97 us | 0.85 us | 0.97 us | extracted core |
-| Input offset sigma, 30 samples, untrimmed | at most 2 mV | 0.45 mV | | | | | extracted core |
-| Power at 3.3 V, 27 C | at most 15 mW | 8.59 mW | | | | | extracted core |
-| HD3 at tt (stretch) | at most -72 dBc | -106.4 dBc | | | | | extracted core |
-| HD3 from the model's long record | at most -66 dBc | -105.4 dBc | | | | | model |
-| Model against transistors, HD3 | at most 2 dB | 1.02 dB | | | | | model |
-| Dynamic range over 2 MHz, 2 Vpp (stretch) | at least 70 dB | 72.0 dB | | | | | model |
+| Transient gain at 100 kHz, 50 mV offset | 19.6 dB to 20.4 dB | 19.996 dB | 19.996 dB | 19.996 dB | 19.997 dB | 19.997 dB | extracted core |
+| Gain at 100 kHz (AC) | 19.6 dB to 20.4 dB | 19.997 dB | 19.996 dB | 19.996 dB | 19.997 dB | 19.997 dB | extracted core |
+| -3 dB bandwidth, 50 pF | at least 2 MHz | 7.07 MHz | 6.39 MHz | 5.38 MHz | 9.61 MHz | 8.16 MHz | extracted core |
+| HD3, 200 kHz, 2.05 Vpp, 50 mV offset, 50 pF | at most -66 dBc | -107.5 dBc | -102.9 dBc | -98.3 dBc | -110.5 dBc | -101.2 dBc | extracted core |
+| Input noise, 10 kHz to 2 MHz, at 85 C | at most 35 uVrms | 20.5 uVrms | 21.3 uVrms | 21.3 uVrms | 19.7 uVrms | 19.7 uVrms | extracted core |
+| Phase margin, differential loop | at least 55 deg | 67.9 deg | 72.1 deg | 68.8 deg | 66.8 deg | 63.5 deg | extracted core |
+| Phase margin, common-mode loop | at least 50 deg | 77.0 deg | 80.2 deg | 77.8 deg | 75.2 deg | 71.2 deg | extracted core |
+| Phase margin, buffer loop | at least 50 deg | 59.2 deg | 63.2 deg | 61.9 deg | 55.0 deg | 54.3 deg | extracted core |
+| Startup after the supply ramp | at most 50 us | 1.63 us | 1.66 us | 1.75 us | 1.49 us | 1.59 us | extracted core |
+| Input offset sigma, 30 samples, untrimmed | at most 2 mV | 0.42 mV | | | | | extracted core |
+| Power at 3.3 V, 27 C | at most 15 mW | 9.97 mW | | | | | extracted core |
+| HD3 at tt (stretch) | at most -72 dBc | -107.5 dBc | | | | | extracted core |
+MODEL_ROWS
 
 The specification gives the offset row on the schematic. The channel's configuration simulates
 every row with the drawn core, so the offset figure is that of the extracted core, with the
 mismatch of every device of the channel drawn from the kit's statistical models (seeds 1 to 30).
-The same run catches the three planted faults of the project: a buffer Miller capacitor returned
-to vss (pm_buffer), crossed drains in the core's layout (LVS of `signoff/elbamp_core.toml`), and
-the bias block's mirror to the core entered at a tenth of its width (hd3_model).
+The power is 1.38 mW above the 8.59 mW of the first signed-off channel, because the OTA's tail
+was doubled to 160 uA for HD3 at 1 MHz (0.3 mW) and the buffers' summing circuit and class-AB
+control were made five times wider for slew near the ends of the swing (1.1 mW, 1.16 mA a buffer
+at tt against 1.00 mA). FAULT_TEXT
+
+### 4.2 Band edge and margins
+
+The rows below are the project's own, beyond the specification, from the same run. HD3 at 1 MHz
+and 2 MHz is taken at 2.05 Vpp with the source scaled by a first run to make up for the
+closed-loop roll-off (`hd3_band`), and THD sums HD2 to HD5. The buffer loop's gain margin is the
+least over every -180 deg crossing below unity, the three DC points, both sides and both loads.
+The slew rate is the least of eight edges, the channel's full-scale step (each output rising to
+and falling from one end of its swing) and one buffer with 0.4 V steps that end at and start from
+vdd/2 + 0.75 V and vdd/2 - 0.75 V (`slew`).
+
+| Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|---|---|
+| HD3, 1 MHz, 2.05 Vpp, 50 mV offset, 50 pF | at most -66 dBc | -76.2 dBc | -82.8 dBc | -78.3 dBc | -84.8 dBc | -71.1 dBc | extracted core |
+| THD, 1 MHz, same condition | no row | -68.2 dBc | -70.9 dBc | -61.1 dBc | -83.6 dBc | -69.1 dBc | extracted core |
+| HD3, 2 MHz, same condition (stretch) | at most -66 dBc | -51.6 dBc | -56.1 dBc | -48.5 dBc | -61.0 dBc | -51.2 dBc | extracted core |
+| THD, 200 kHz, the hd3 row's condition | no row | -95.7 dBc | -96.5 dBc | -88.8 dBc | -103.9 dBc | -96.6 dBc | extracted core |
+| Buffer loop gain margin, 10 pF and 50 pF | at least 10 dB | 16.4 dB | 14.3 dB | 17.6 dB | 14.3 dB | 17.5 dB | extracted core |
+| Slew rate, least of eight edges | at least 9.4 V/us | 12.35 V/us | 10.67 V/us | 9.81 V/us | 14.23 V/us | 13.11 V/us | extracted core |
+
+The 2 MHz stretch row is missed at every corner. At slow_hot and 1 MHz the fourth and fifth
+harmonics (-62.9 dBc and -66.7 dBc) exceed the third and set the THD, and at 2 MHz the fourth
+harmonic reaches -46.7 dBc there, so an even-order part grows towards the band edge at the slow
+hot corner. Its source was not traced. The least slew rate at slow_hot is that of one buffer
+falling from the upper end of its swing, and the channel's own edges are at least 11.5 V/us there.
 
 ## 5 Typical curves
 
