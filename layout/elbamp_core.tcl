@@ -252,19 +252,22 @@ tap n -34.0 30.2 34.0 30.8
 # ---------------------------------------------------------------------------
 
 # F is the fixed load on vbn, C the CMFB-steered load on vcmn
-set loads {Fp Cp Fn Fp Fn Fp Fn Fp Cn Fn}
-set slots {-46.17 -35.91 -25.65 -15.39 -5.13 5.13 15.39 25.65 35.91 46.17}
-foreach unit $loads x $slots {
-    set name L$x
-    mos $name sg13_hv_nmos $x 18 10 4 2
-    drop $name s -1.2 1.2
-    if {[string index $unit 1] eq "p"} {
-        drop $name d 1.6 4.0
-    } else {
-        drop $name d -4.0 -1.6
+proc loads {prefix y units} {
+    set slots {-46.17 -35.91 -25.65 -15.39 -5.13 5.13 15.39 25.65 35.91 46.17}
+    foreach unit $units x $slots {
+        set name $prefix$x
+        mos $name sg13_hv_nmos $x $y 10 4 2
+        drop $name s -1.2 1.2
+        if {[string index $unit 1] eq "p"} {
+            drop $name d 1.6 4.0
+        } else {
+            drop $name d -4.0 -1.6
+        }
+        if {[string index $unit 0] eq "F"} { gate $name 1 } else { gate $name -1 }
     }
-    if {[string index $unit 0] eq "F"} { gate $name 1 } else { gate $name -1 }
 }
+
+loads L 18 {Fp Cp Fn Fp Fn Fp Fn Fp Cn Fn}
 
 rect m3 -51.0 19.6 51.0 22.0
 rect m3 -51.0 16.8 51.0 19.2
@@ -277,17 +280,7 @@ rect m3 -50.7 12.4 50.7 13.1
 # ---------------------------------------------------------------------------
 
 set raw 1
-foreach unit {Fn Cn Fp Fn Fp Fn Fp Fn Cp Fp} x $slots {
-    set name M$x
-    mos $name sg13_hv_nmos $x 31.2 10 4 2
-    drop $name s -1.2 1.2
-    if {[string index $unit 1] eq "p"} {
-        drop $name d 1.6 4.0
-    } else {
-        drop $name d -4.0 -1.6
-    }
-    if {[string index $unit 0] eq "F"} { gate $name 1 } else { gate $name -1 }
-}
+loads M 31.2 {Fn Cn Fp Fn Fp Fn Fp Fn Cp Fp}
 
 rect m3 -51.0 32.8 51.0 35.2
 rect m3 -51.0 30.0 51.0 32.4

@@ -188,17 +188,21 @@ as a common-centroid array with dummies, and the first-stage loads are interdigi
 
 The shortest bench of each block was run at the crossings that the specification's ranges allow
 (supply against temperature and process, passives crossed against transistors, the mixer's
-common mode moved by 0.3 V, and ibias at 8 uA and 12 uA), and every figure met its row. The
-closest were the common-mode margin of 57.9 deg at fast_hot with 8 uA and a buffer-loop gain
-margin of 5.5 dB at ff, -40 C with wcs passives on 10 pF, which has no row. `doc/crossings.md`
-records every run.
+common mode moved by 0.3 V, and ibias at 8 uA and 12 uA). On the present circuits the three loop
+benches and HD3 at 1 MHz were run there again, and every figure met its row. CROSSING_TEXT
+`doc/crossings.md` records every run, with the earlier circuits' runs of the other benches.
 
 ## 9 Layout
 
 The core is drawn in Magic from the kit's generators by `layout/elbamp_core.tcl` and measures
-224 um by 139 um (31069 um2). It has zero DRC errors and matches its schematic in LVS
-(`signoff run signoff/elbamp_core.toml`). The floorplan is symmetric about the input pair, which
-is a common-centroid array with dummies in its own well.
+224 um by 167.2 um (37453 um2), with 2065 fF of extracted wiring capacitance. It has zero DRC
+errors and matches its schematic in LVS (`signoff run signoff/elbamp_core.toml` on commit
+21f0f46). The floorplan is symmetric about the input pair, which is a common-centroid array with
+dummies in its own well. The well of the pair is not in the capacitance-only extraction. A hand
+estimate from its drawn area and perimeter (1974 um2 and 196 um) and the kit's n-well junction
+figures gives 0.24 pF at 0 V, and that capacitor from the tail to vss moves HD3 at 1 MHz at tt
+by 0.01 dB, the common-mode margin by 0.4 deg and the differential margin by less than 0.01 deg
+(scratch run on the extracted core).
 
 ![Core layout](elbamp_core_layout.png)
 
@@ -216,6 +220,6 @@ these:
 ## 11 Open items
 
 The bias block, the buffers and the feedback network are not drawn, so their wiring is an
-estimate. The buffer-loop gain margin of 5.5 dB at ff, -40 C with wcs passives has no row and is
-to be checked again once the buffer is drawn. The model holds the outputs' common mode fixed and
-has no frequency-independent distortion part, as stated in section 5 and in `doc/model.md`.
+estimate, and the buffer loop's margins on a drawn buffer are not known yet. OPEN_TEXT The model
+holds the outputs' common mode fixed and does not follow the buffer's class-AB bias or its
+ringing, as stated in `doc/model.md`.
