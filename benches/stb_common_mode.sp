@@ -33,6 +33,10 @@ Cn      outn  0     {cload}
 
 * Tian's two runs, voltage then current, driven in phase. The source
 * offsets of 0 and +-0.1 V put 0 and +-150 mV at the pins.
+* At slow_cold with the mixer 0.3 V above vdd/2 and 10 pF, the operating
+* point fails through every gmin and source step without the 1 TOhm shunt,
+* which the buffer's idle switch mirrors need as in the hd3 bench.
+.options rshunt=1e12
 .control
 foreach offset 0 0.1 -0.1
   alter vsp dc = $offset

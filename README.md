@@ -72,43 +72,46 @@ corners, with 19.996 dB to 19.997 dB, and ends SIGNOFF PASS with its planted lay
 
 ## 4 Results
 
-The table gives each row of the specification with its limit, the figure at tt and the worst
-figure over the five corners (tt at 3.3 V and 27 C, slow_cold and slow_hot at ss, 3.0 V, -40 C
-and 85 C, fast_cold and fast_hot at ff, 3.6 V, -40 C and 85 C). Every figure comes from one run
-of `signoff run signoff/elbamp.toml` on commit e5e460d, in which the core is its extracted
-layout with capacitance only and the bias, buffers and network are schematics with estimated wire
-loads. signoff labels such a row "met on the schematic" because not every block is extracted. The
-offset row, which the specification gives on the schematic, is run with the extracted core too.
-The model rows come from the channel model (`doc/model.md`) at tt, with parameters from block runs
-of the same netlists. The datasheet (`doc/datasheet.md`) gives every figure at each corner, with
-the curves.
+The table gives each row of the specification and of the project with its limit, the figure at tt
+and the worst figure over the five corners (tt at 3.3 V and 27 C, slow_cold and slow_hot at ss,
+3.0 V, -40 C and 85 C with wcs passives, fast_cold and fast_hot at ff, 3.6 V, -40 C and 85 C
+with bcs passives). Every figure comes from one run of `signoff run signoff/elbamp.toml` on
+commit RUN_COMMIT, in which the core is its extracted layout with capacitance only and the bias,
+buffers and network are schematics with estimated wire loads. signoff labels such a row "met on
+the schematic" because not every block is extracted. The offset row, which the specification
+gives on the schematic, is run with the extracted core too. The model rows come from the channel
+model (`doc/model.md`) at tt, with parameters from block runs of the same netlists. The datasheet
+(`doc/datasheet.md`) gives every figure at each corner, with the curves.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| function_typical, transient gain at 100 kHz | 19.6 dB to 20.4 dB | 19.995 dB | 19.995 dB | tt |
-| function, transient gain at 100 kHz | 19.6 dB to 20.4 dB | 19.995 dB | 19.993 dB | slow_hot |
-| startup, worst of three starts | at most 50 us | 0.91 us | 0.97 us | slow_hot |
-| gain at 100 kHz | 19.6 dB to 20.4 dB | 19.995 dB | 19.993 dB | slow_hot |
-| bandwidth, -3 dB, 50 pF | at least 2 MHz | 4.06 MHz | 3.09 MHz | slow_hot |
-| hd3, 200 kHz, 2 Vpp, 50 mV offset | at most -66 dBc | -106.4 dBc | -92.6 dBc | slow_hot |
-| noise, 10 kHz to 2 MHz at 85 C | at most 35 uVrms | 22.3 uVrms | 23.1 uVrms | ss |
-| pm_differential, 10 pF and 50 pF | at least 55 deg | 77.4 deg | 75.2 deg | fast_hot, 50 pF |
-| pm_common_mode, 10 pF and 50 pF | at least 50 deg | 65.7 deg | 60.5 deg | fast_hot, 50 pF |
-| pm_buffer, 10 pF and 50 pF | at least 50 deg | 70.0 deg | 65.2 deg | fast_hot, 50 pF |
-| offset_sigma, 30 fixed seeds | at most 2 mV | 0.45 mV | | tt only |
-| power at 3.3 V, 27 C | at most 15 mW | 8.59 mW | | tt only |
-| hd3_typical (stretch) | at most -72 dBc | -106.4 dBc | | tt only |
-| model_agreement, model HD3 against transistors | at most 2 dB | 1.02 dB | | tt only |
-| hd3_model, model's 2^16-sample record | at most -66 dBc | -105.4 dBc | | tt only |
-| dynamic_range over 2 MHz (stretch, model) | at least 70 dB | 72.0 dB | | tt only |
+| function_typical, transient gain at 100 kHz | 19.6 dB to 20.4 dB | 19.996 dB | 19.996 dB | tt |
+| function, transient gain at 100 kHz | 19.6 dB to 20.4 dB | 19.996 dB | 19.996 dB | slow_hot |
+| startup, worst of three starts | at most 50 us | 1.63 us | 1.75 us | slow_hot |
+| gain at 100 kHz | 19.6 dB to 20.4 dB | 19.997 dB | 19.996 dB | slow_hot |
+| bandwidth, -3 dB, 50 pF | at least 2 MHz | 7.07 MHz | 5.38 MHz | slow_hot |
+| hd3, 200 kHz, 2 Vpp, 50 mV offset | at most -66 dBc | -107.5 dBc | -98.3 dBc | slow_hot |
+| noise, 10 kHz to 2 MHz at 85 C | at most 35 uVrms | 20.5 uVrms | 21.3 uVrms | ss |
+| pm_differential, 10 pF and 50 pF | at least 55 deg | 67.9 deg | 63.5 deg | fast_hot, 50 pF |
+| pm_common_mode, 10 pF and 50 pF | at least 50 deg | 77.0 deg | 71.2 deg | fast_hot, 50 pF |
+| pm_buffer, 10 pF and 50 pF | at least 50 deg | 59.2 deg | 54.3 deg | fast_hot, 50 pF |
+| offset_sigma, 30 fixed seeds | at most 2 mV | 0.42 mV | | tt only |
+| power at 3.3 V, 27 C | at most 15 mW | 9.97 mW | | tt only |
+| hd3_typical (stretch) | at most -72 dBc | -107.5 dBc | | tt only |
+MODEL_TABLE
+| hd3_band, 1 MHz, 2 Vpp, 50 mV offset (project) | at most -66 dBc | -76.2 dBc | -71.1 dBc | fast_hot |
+| hd3_band_edge, 2 MHz (project, stretch) | at most -66 dBc | -51.6 dBc | -48.5 dBc | slow_hot |
+| gm_buffer, 10 pF and 50 pF (project) | at least 10 dB | 16.4 dB | 14.3 dB | slow_cold, 10 pF |
+| slew, least of eight edges (project) | at least 9.4 V/us | 12.35 V/us | 9.81 V/us | slow_hot |
 
 Each start of the startup bench is counted from the moment its last stimulus (supply or ibias) is
 complete. The stb benches judge every unity crossing of each return ratio and print the gain
-margin as well, which is at least 7.6 dB for the buffer loop on 10 pF at slow_cold. The same run
-catches its two planted faults through their rows (section 7).
+margin as well. The hd3 benches print HD2 to HD5 and the THD with HD3. The 2 MHz stretch row is
+missed at every corner (section 4.2 of the datasheet). FAULT_LINE
 
-HD3 against amplitude, HD3 at 3.0 V with and without the input offset, the buffer's cascode
-margins and the crossings of the specification's ranges are recorded in `doc/crossings.md`.
+The earlier circuits' HD3 against amplitude, HD3 at 3.0 V with and without the input offset, the
+buffer's cascode margins and the crossings of the specification's ranges, and the present
+circuits' band-edge crossings and HD3 against frequency, are recorded in `doc/crossings.md`.
 
 ## 5 Running
 
@@ -137,7 +140,9 @@ The runs below are kept outside CI, and their results are recorded in `doc/desig
 |---|---|
 | `make dr1` | buffer input transconductance over 0.75 V to 2.25 V of common mode at the five corners |
 | `make dr4` | startup at slow_cold with the mixer at vdd/2 + 0.3 V and a 100 ns supply ramp |
-| `make hd3-sweep` | HD3 against amplitude at tt and slow_hot, and HD3 at 3.0 V with and without the input offset |
+| `make hd3-sweep` | HD3 against amplitude at tt and slow_hot, HD3 at 3.0 V with and without the input offset, and `make hd3-frequency` |
+| `make hd3-frequency` | HD3 against frequency from 100 kHz to 2 MHz at tt and slow_hot, from the band-edge deck |
+| `make crossings-band` | the three loop benches and HD3 at 1 MHz at every crossing |
 | `make crossings` | the shortest bench of each block at the crossings of supply, temperature, process, passives, mixer common mode and ibias |
 | `make layout-png` | the picture of the core layout in `doc/` |
 | `make plots` | the datasheet curves in `doc/plots/`, from the ac, noise, stb, step and hd3 benches and the model's sweeps |

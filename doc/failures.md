@@ -182,3 +182,12 @@ not depend on the seed.
 
 A new noise test passed whatever the model did, because `pytest.approx` keeps a default absolute
 tolerance of 1e-12, larger than the noise powers it compared. The test now compares a ratio.
+
+## 20 Common-mode loop bench without an operating point at a crossing
+
+At slow_cold with the mixer's common mode 0.3 V above vdd/2 and 10 pF loads, the operating point
+of `benches/stb_common_mode.sp` failed through dynamic and true gmin stepping and source stepping
+("trouble with node ibias", then a singular matrix at the buffer's zn node), while the same case
+on 50 pF and the other loop benches converged (`make crossings-band`). The buffer's idle switch
+mirrors leave nodes nearly open, as in the hd3 bench at fast_cold. The deck now sets the same
+1 TOhm shunt as the hd3 bench, and the case converges with 80.2 deg.
