@@ -31,6 +31,10 @@ Iproben 0     driven dc 0 ac 0
 Cp      outp  0     {cload}
 Cn      outn  0     {cload}
 
+* The 1 TOhm shunt gives the operating point at slow_cold with the mixer
+* 0.3 V above vdd/2 and 10 pF, as in the common-mode bench.
+.options rshunt=1e12
+
 * Tian's two runs, voltage then current, driven in antiphase. The source
 * offsets of 0 and +-0.1 V put 0 and +-150 mV at the pins.
 .control
