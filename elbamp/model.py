@@ -156,13 +156,18 @@ class Core:
 
     The first stage's current i1(vd) leaves node a (C1, g1), Rz and Cc join
     a to the output o, and the second stage draws gm2 a from o (C_o, g_o).
-    The CMFB holds the outputs' common mode at vcm_out and loads the
-    channel outputs with g_s and C_s.
+    The output current i_o(o) of the second stages with their gates held
+    adds its part beyond the tangent at o = 0, because g_o is the fitted
+    slope there. The CMFB holds the outputs' common mode at vcm_out and
+    loads the channel outputs with g_s and C_s.
     """
 
     def __init__(self, data):
         self.pair = Curve.from_dict("OTA pair current", data["pair"])
         self.sign = 1.0 if self.pair.slope(0.0) > 0 else -1.0
+        self.output = Curve.from_dict("OTA output current", data["output"])
+        self.output_rest = self.output(0.0)
+        self.output_slope = self.output.slope(0.0)
         for key in ("c1", "g1", "rz", "cc", "gm2", "c_out", "g_out",
                     "g_sense", "c_sense"):
             setattr(self, key, positive(data, key))
@@ -173,6 +178,11 @@ class Core:
     @property
     def gm1(self):
         return abs(self.pair.slope(0.0))
+
+    def output_bend(self, level):
+        """Output current beyond its tangent at o = 0, and its slope."""
+        current = self.output(level) - self.output_rest - self.output_slope * level
+        return current, self.output.slope(level) - self.output_slope
 
     def response(self, frequency, drive=1.0, injected=0.0):
         """Half-circuit output o for a small input vd and an injected current."""
@@ -450,9 +460,10 @@ class Channel:
         f[NODE_Z] -= (x[NODE_A] - x[NODE_Z]) / core.rz
         df[NODE_Z, NODE_A] -= 1 / core.rz
         df[NODE_Z, NODE_Z] += 1 / core.rz
-        f[NODE_O] += core.gm2 * x[NODE_A] + core.g_out * x[NODE_O]
+        bend, bend_slope = core.output_bend(x[NODE_O])
+        f[NODE_O] += core.gm2 * x[NODE_A] + core.g_out * x[NODE_O] + bend
         df[NODE_O, NODE_A] += core.gm2
-        df[NODE_O, NODE_O] += core.g_out
+        df[NODE_O, NODE_O] += core.g_out + bend_slope
 
         # buffers and their output stages, CMFB sense load
         for integrator, output, side in ((W_P, OUT_P, 1.0), (W_N, OUT_N, -1.0)):

@@ -49,7 +49,7 @@ SWEEP_BITS  = 14
 SWEEP_STEP  = 9.7e-9       # about the sample spacing of the long record
 
 # curve degrees, each checked against its sweep by the printed residual
-DEGREE = {"pair": 9, "r1": 5, "r2": 5, "source": 1, "omega_u": 40,
+DEGREE = {"pair": 9, "output": 15, "r1": 5, "r2": 5, "source": 1, "omega_u": 40,
           "c_in": 40, "drive": 9}
 
 
@@ -169,6 +169,10 @@ def core_parameters(runner):
     sweep = table(runner.path("core_pair.txt"), 2)
     pair = Curve.fit("OTA pair current", sweep[:, 0], sweep[:, 1], DEGREE["pair"])
 
+    runner.deck("core_output")
+    sweep = table(runner.path("core_output.txt"), 2)
+    output = output_curve(sweep[:, 0], sweep[:, 1])
+
     sense = printed(runner.deck("core_sense"), ("sense_g", "sense_c"), "core_sense")
 
     gain = read_vectors(runner.path("core_gain.raw"), ("frequency", "gain"),
@@ -177,11 +181,26 @@ def core_parameters(runner):
                              complex_values=("impedance",))
     linear, error_db = fit_core(abs(pair.slope(0.0)), gain, impedance)
 
-    parameters = {"pair": pair.to_dict(), **linear,
+    parameters = {"pair": pair.to_dict(), "output": output.to_dict(), **linear,
                   "g_sense": sense["sense_g"], "c_sense": sense["sense_c"],
                   "vcm_out": point["vcm_out"], "vcm_in": point["vcm_in"],
                   "noise": ota_noise(runner)}
-    return parameters, {"pair_residual_ua": 1e6 * pair.residual, "core_fit_db": error_db}
+    return parameters, {"pair_residual_ua": 1e6 * pair.residual,
+                        "output_residual_na": 1e9 * output.residual,
+                        "output_slope_us": 1e6 * output.slope(0.0),
+                        "core_fit_db": error_db}
+
+
+def output_curve(level, current):
+    """Second stages' output current against o, which must span o = 0 and rise."""
+    if not (level.min() < 0 < level.max()):
+        raise ModelError(f"core_output.txt spans {level.min():g} V to {level.max():g} V, "
+                         "not the operating point")
+    curve = Curve.fit("OTA output current", level, current, DEGREE["output"])
+    if not curve.slope(0.0) > 0:
+        raise ModelError(f"core_output.txt gives an output conductance of "
+                         f"{curve.slope(0.0):g} S at the operating point")
+    return curve
 
 
 def ota_noise(runner):

@@ -40,7 +40,8 @@ def linear_parameters():
                     "c2": C2, "c_sum": C2 + 0.1e-12, "r_source": 1.0, "c_pin": 1e-15,
                     "r1_noise": density(0.0), "r2_noise": density(0.0),
                     "source_noise": density(0.0)},
-        "core": {"pair": line(1e-3, -0.02, 0.02), "c1": 0.1e-12, "g1": 1e-7,
+        "core": {"pair": line(1e-3, -0.02, 0.02), "output": line(1e-7, -1.5, 1.5),
+                 "c1": 0.1e-12, "g1": 1e-7,
                  "rz": 100.0, "cc": 1e-12, "gm2": 10e-3, "c_out": 0.1e-12,
                  "g_out": 1e-7, "g_sense": 1e-9, "c_sense": 1e-15,
                  "vcm_out": VCM, "vcm_in": VCM, "noise": density(0.0)},
@@ -113,6 +114,75 @@ def test_cubic_curve_gives_its_third_harmonic(cubic, amplitude):
 
 
 # ---------------------------------------------------------------------------
+# OTA output current
+# ---------------------------------------------------------------------------
+
+def cubic_output(slope, cubic, span=1.5):
+    points = np.linspace(-span, span, 61)
+    return Curve.fit("output", points, slope * points + cubic * points ** 3, 5).to_dict()
+
+
+def test_output_bend_is_the_curve_beyond_its_tangent():
+    parameters = linear_parameters()["core"]
+    parameters["output"] = cubic_output(20e-6, -2e-6)
+    core = model.Core(parameters)
+    current, slope = core.output_bend(0.5)
+    assert current == pytest.approx(-2e-6 * 0.5 ** 3, rel=1e-6)
+    assert slope == pytest.approx(-3 * 2e-6 * 0.5 ** 2, rel=1e-6)
+    assert core.output_bend(0.0) == pytest.approx((0.0, 0.0), abs=1e-15)
+
+
+def output_h3(tmp_path, cubic):
+    parameters = linear_parameters()
+    parameters["core"].update({"gm2": 1e-3, "g_out": 1e-5,
+                               "output": cubic_output(1e-5, cubic)})
+    channel = model.load(write(tmp_path, parameters))
+    stimulus = model.Stimulus(10e3, 7, 10, 3)
+    record = channel.record(stimulus, 50e-3, 50e-3)
+    return model.measure.harmonics(record, stimulus.periods, (3,))[3]
+
+
+def test_output_bend_scales_and_turns_with_its_cubic(tmp_path):
+    single, double, turned = (output_h3(tmp_path, cubic) for cubic in (2e-6, 4e-6, -2e-6))
+    assert 20 * math.log10(abs(double / single)) == pytest.approx(6.02, abs=0.05)
+    assert turned / single == pytest.approx(-1.0, abs=0.01)
+
+
+def test_output_bend_is_drawn_from_the_output(tmp_path):
+    # at DC nothing else loads o, so gm2 a + g_o o + k o^3 = 0
+    levels = {}
+    for cubic in (0.0, 4e-6):
+        parameters = linear_parameters()
+        parameters["core"].update({"gm2": 1e-3, "g_out": 1e-5,
+                                   "output": cubic_output(1e-5, cubic)})
+        channel = model.load(write(tmp_path, parameters))
+        channel.prepare(model.Stimulus(10e3, 7, 10, 3), 50e-3, 0.0)
+        levels[cubic] = model.operating_point(channel, channel.guess())
+    level = levels[4e-6][model.NODE_O]
+    shift = levels[4e-6][model.NODE_A] - levels[0.0][model.NODE_A]
+    assert level == pytest.approx(0.25, rel=0.01)
+    assert shift == pytest.approx(-4e-6 * level ** 3 / 1e-3, rel=0.01)
+
+
+def test_straight_output_curve_adds_no_third_harmonic(tmp_path):
+    assert abs(output_h3(tmp_path, 0.0)) < 1e-3 * abs(output_h3(tmp_path, 2e-6))
+
+
+@pytest.mark.parametrize("level, current, message", [
+    (np.linspace(0.1, 1.1, 21), np.linspace(0.1, 1.1, 21) * 1e-5, "not the operating point"),
+    (np.linspace(-1.1, 1.1, 21), np.linspace(-1.1, 1.1, 21) * -1e-5, "output conductance"),
+])
+def test_output_sweep_off_the_point_or_inverted_fails(level, current, message):
+    with pytest.raises(ModelError, match=message):
+        model_bench.output_curve(level, current)
+
+
+def test_output_sweep_missing_fails(tmp_path):
+    with pytest.raises(ModelError, match="core_output.txt is missing"):
+        model_bench.table(tmp_path / "core_output.txt", 2)
+
+
+# ---------------------------------------------------------------------------
 # Fitted ranges
 # ---------------------------------------------------------------------------
 
@@ -151,6 +221,8 @@ def test_garbled_parameter_file_fails(tmp_path):
 
 @pytest.mark.parametrize("block, key, value", [
     ("core", "cc", None),
+    ("core", "output", None),
+    ("core", "output", {"domain": [-1.0, 1.0]}),
     ("core", "gm2", "fast"),
     ("network", "c2", -1e-12),
     ("network", "source_noise", None),
