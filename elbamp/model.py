@@ -158,8 +158,9 @@ class Core:
     a to the output o, and the second stage draws gm2 a from o (C_o, g_o).
     The output current i_o(o) of the second stages with their gates held
     adds its part beyond the tangent at o = 0, because g_o is the fitted
-    slope there. The CMFB holds the outputs' common mode at vcm_out and
-    loads the channel outputs with g_s and C_s.
+    slope there, and gm2 follows o as the held gm2(o) / gm2(0) does. The
+    CMFB holds the outputs' common mode at vcm_out and loads the channel
+    outputs with g_s and C_s.
     """
 
     def __init__(self, data):
@@ -168,6 +169,11 @@ class Core:
         self.output = Curve.from_dict("OTA output current", data["output"])
         self.output_rest = self.output(0.0)
         self.output_slope = self.output.slope(0.0)
+        self.transconductance = Curve.from_dict("OTA second-stage gm",
+                                                data["transconductance"])
+        self.transconductance_rest = self.transconductance(0.0)
+        if not self.transconductance_rest > 0:
+            raise ModelError("OTA second-stage gm is not positive at o = 0")
         for key in ("c1", "g1", "rz", "cc", "gm2", "c_out", "g_out",
                     "g_sense", "c_sense"):
             setattr(self, key, positive(data, key))
@@ -183,6 +189,12 @@ class Core:
         """Output current beyond its tangent at o = 0, and its slope."""
         current = self.output(level) - self.output_rest - self.output_slope * level
         return current, self.output.slope(level) - self.output_slope
+
+    def gm2_at(self, level):
+        """gm2 at the output level o, and its slope against o."""
+        scale = self.gm2 / self.transconductance_rest
+        return (scale * self.transconductance(level),
+                scale * self.transconductance.slope(level))
 
     def response(self, frequency, drive=1.0, injected=0.0):
         """Half-circuit output o for a small input vd and an injected current."""
@@ -460,10 +472,11 @@ class Channel:
         f[NODE_Z] -= (x[NODE_A] - x[NODE_Z]) / core.rz
         df[NODE_Z, NODE_A] -= 1 / core.rz
         df[NODE_Z, NODE_Z] += 1 / core.rz
+        gm2, gm2_slope = core.gm2_at(x[NODE_O])
         bend, bend_slope = core.output_bend(x[NODE_O])
-        f[NODE_O] += core.gm2 * x[NODE_A] + core.g_out * x[NODE_O] + bend
-        df[NODE_O, NODE_A] += core.gm2
-        df[NODE_O, NODE_O] += core.g_out + bend_slope
+        f[NODE_O] += gm2 * x[NODE_A] + core.g_out * x[NODE_O] + bend
+        df[NODE_O, NODE_A] += gm2
+        df[NODE_O, NODE_O] += gm2_slope * x[NODE_A] + core.g_out + bend_slope
 
         # buffers and their output stages, CMFB sense load
         for integrator, output, side in ((W_P, OUT_P, 1.0), (W_N, OUT_N, -1.0)):

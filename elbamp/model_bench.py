@@ -40,6 +40,7 @@ OSDI        = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ROW         = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 PRINTED     = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 INPUT_STEP  = 0.01         # V between the rows of buffer_input.sp
+GATE_STEP   = 1e-3         # V, second-stage gate step of core_output.sp
 
 # datasheet sweeps, the amplitudes of make hd3-sweep and the tones of make plots
 SWEEP_PEAKS = (6.68e-3, 16.7e-3, 26.7e-3, 33.4e-3, 43.4e-3, 53.5e-3, 68.5e-3, 80.2e-3,
@@ -170,8 +171,7 @@ def core_parameters(runner):
     pair = Curve.fit("OTA pair current", sweep[:, 0], sweep[:, 1], DEGREE["pair"])
 
     runner.deck("core_output")
-    sweep = table(runner.path("core_output.txt"), 2)
-    output = output_curve(sweep[:, 0], sweep[:, 1])
+    output, transconductance = output_curves(table(runner.path("core_output.txt"), 4))
 
     sense = printed(runner.deck("core_sense"), ("sense_g", "sense_c"), "core_sense")
 
@@ -181,26 +181,50 @@ def core_parameters(runner):
                              complex_values=("impedance",))
     linear, error_db = fit_core(abs(pair.slope(0.0)), gain, impedance)
 
-    parameters = {"pair": pair.to_dict(), "output": output.to_dict(), **linear,
+    parameters = {"pair": pair.to_dict(), "output": output.to_dict(),
+                  "transconductance": transconductance.to_dict(), **linear,
                   "g_sense": sense["sense_g"], "c_sense": sense["sense_c"],
                   "vcm_out": point["vcm_out"], "vcm_in": point["vcm_in"],
                   "noise": ota_noise(runner)}
     return parameters, {"pair_residual_ua": 1e6 * pair.residual,
                         "output_residual_na": 1e9 * output.residual,
                         "output_slope_us": 1e6 * output.slope(0.0),
+                        "gm2_held_ms": 1e3 * transconductance(0.0),
                         "core_fit_db": error_db}
 
 
-def output_curve(level, current):
-    """Second stages' output current against o, which must span o = 0 and rise."""
+def output_curves(rows):
+    """Output current and gm2 of the second stages against o.
+
+    core_output.txt holds one sweep of o for each gate step of the
+    differential half, -1 mV, 0 and +1 mV in that order.
+    """
+    steps = np.unique(rows[:, 3])
+    if steps.size != 3 or not np.allclose(steps, (-GATE_STEP, 0.0, GATE_STEP),
+                                          atol=GATE_STEP / 100):
+        raise ModelError(f"core_output.txt holds gate steps {steps.tolist()}, "
+                         f"not -{GATE_STEP:g}, 0 and {GATE_STEP:g} V")
+    below, held, above = (rows[np.isclose(rows[:, 3], step, atol=GATE_STEP / 100)]
+                          for step in (-GATE_STEP, 0.0, GATE_STEP))
+    level = held[:, 0]
+    if not (below.shape == held.shape == above.shape
+            and np.array_equal(below[:, 0], level) and np.array_equal(above[:, 0], level)):
+        raise ModelError("core_output.txt sweeps o over other points at each gate step")
     if not (level.min() < 0 < level.max()):
         raise ModelError(f"core_output.txt spans {level.min():g} V to {level.max():g} V, "
                          "not the operating point")
-    curve = Curve.fit("OTA output current", level, current, DEGREE["output"])
-    if not curve.slope(0.0) > 0:
+
+    output = Curve.fit("OTA output current", level, held[:, 1], DEGREE["output"])
+    if not output.slope(0.0) > 0:
         raise ModelError(f"core_output.txt gives an output conductance of "
-                         f"{curve.slope(0.0):g} S at the operating point")
-    return curve
+                         f"{output.slope(0.0):g} S at the operating point")
+    transconductance = Curve.fit("OTA second-stage gm", level,
+                                 (above[:, 1] - below[:, 1]) / (2 * GATE_STEP),
+                                 DEGREE["output"])
+    if not transconductance(0.0) > 0:
+        raise ModelError(f"core_output.txt gives a second-stage gm of "
+                         f"{transconductance(0.0):g} S at the operating point")
+    return output, transconductance
 
 
 def ota_noise(runner):

@@ -41,7 +41,7 @@ def linear_parameters():
                     "r1_noise": density(0.0), "r2_noise": density(0.0),
                     "source_noise": density(0.0)},
         "core": {"pair": line(1e-3, -0.02, 0.02), "output": line(1e-7, -1.5, 1.5),
-                 "c1": 0.1e-12, "g1": 1e-7,
+                 "transconductance": flat(1e-3, -1.5, 1.5), "c1": 0.1e-12, "g1": 1e-7,
                  "rz": 100.0, "cc": 1e-12, "gm2": 10e-3, "c_out": 0.1e-12,
                  "g_out": 1e-7, "g_sense": 1e-9, "c_sense": 1e-15,
                  "vcm_out": VCM, "vcm_in": VCM, "noise": density(0.0)},
@@ -164,17 +164,63 @@ def test_output_bend_is_drawn_from_the_output(tmp_path):
     assert shift == pytest.approx(-4e-6 * level ** 3 / 1e-3, rel=0.01)
 
 
+def sloped(gm2, slope, span=1.5):
+    return Curve.fit("gm2", [-span, span], [gm2 * (1 - slope * span),
+                                            gm2 * (1 + slope * span)], 1).to_dict()
+
+
+def test_gm2_follows_the_held_curve_at_its_own_scale():
+    parameters = linear_parameters()["core"]
+    parameters.update({"gm2": 3e-3, "transconductance": sloped(1.5e-3, -0.2)})
+    gm2, slope = model.Core(parameters).gm2_at(0.5)
+    assert gm2 == pytest.approx(3e-3 * (1 - 0.2 * 0.5), rel=1e-9)
+    assert slope == pytest.approx(-3e-3 * 0.2, rel=1e-9)
+
+
+def test_gm2_against_o_sets_the_dc_gate_drive(tmp_path):
+    # at DC gm2(o) a + g_o o = 0, so a scales as 1 / gm2(o)
+    levels = {}
+    for slope in (0.0, -0.2):
+        parameters = linear_parameters()
+        parameters["core"].update({"gm2": 1e-3, "g_out": 1e-5,
+                                   "transconductance": sloped(2e-3, slope)})
+        channel = model.load(write(tmp_path, parameters))
+        channel.prepare(model.Stimulus(10e3, 7, 10, 3), 50e-3, 0.0)
+        levels[slope] = model.operating_point(channel, channel.guess())
+    level = levels[-0.2][model.NODE_O]
+    ratio = levels[-0.2][model.NODE_A] / levels[0.0][model.NODE_A]
+    assert ratio == pytest.approx(1 / (1 - 0.2 * level), rel=1e-3)
+
+
 def test_straight_output_curve_adds_no_third_harmonic(tmp_path):
     assert abs(output_h3(tmp_path, 0.0)) < 1e-3 * abs(output_h3(tmp_path, 2e-6))
 
 
-@pytest.mark.parametrize("level, current, message", [
-    (np.linspace(0.1, 1.1, 21), np.linspace(0.1, 1.1, 21) * 1e-5, "not the operating point"),
-    (np.linspace(-1.1, 1.1, 21), np.linspace(-1.1, 1.1, 21) * -1e-5, "output conductance"),
+def output_rows(level, conductance=1e-5, gm2=1.5e-3, steps=(-1e-3, 0.0, 1e-3)):
+    """core_output.txt rows: o, current, o, gate step, one sweep a step."""
+    return np.array([(value, conductance * value + gm2 * step, value, step)
+                     for step in steps for value in level])
+
+
+OUTPUT_LEVEL = np.linspace(-1.1, 1.1, 45)
+
+
+def test_output_sweep_gives_conductance_and_gm2():
+    output, transconductance = model_bench.output_curves(output_rows(OUTPUT_LEVEL))
+    assert output.slope(0.3) == pytest.approx(1e-5, rel=1e-6)
+    assert transconductance(0.3) == pytest.approx(1.5e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (output_rows(np.linspace(0.1, 1.1, 21)), "not the operating point"),
+    (output_rows(OUTPUT_LEVEL, conductance=-1e-5), "output conductance"),
+    (output_rows(OUTPUT_LEVEL, gm2=-1.5e-3), "second-stage gm"),
+    (output_rows(OUTPUT_LEVEL, steps=(0.0, 1e-3)), "gate steps"),
+    (output_rows(OUTPUT_LEVEL)[:-1], "other points"),
 ])
-def test_output_sweep_off_the_point_or_inverted_fails(level, current, message):
+def test_output_sweep_garbled_fails(rows, message):
     with pytest.raises(ModelError, match=message):
-        model_bench.output_curve(level, current)
+        model_bench.output_curves(rows)
 
 
 def test_output_sweep_missing_fails(tmp_path):
@@ -223,6 +269,8 @@ def test_garbled_parameter_file_fails(tmp_path):
     ("core", "cc", None),
     ("core", "output", None),
     ("core", "output", {"domain": [-1.0, 1.0]}),
+    ("core", "transconductance", None),
+    ("core", "transconductance", flat(-1e-3, -1.5, 1.5)),
     ("core", "gm2", "fast"),
     ("network", "c2", -1e-12),
     ("network", "source_noise", None),

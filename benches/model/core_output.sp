@@ -18,11 +18,15 @@ Vsp   sump  0     {vcm_in}
 Vsn   sumn  0     {vcm_in}
 
 * The first-stage outputs hold the second stages' gates at their operating
-* point, so the OTA outputs carry only the second stages' own output
-* current. The CMFB sense inputs follow the outputs from sources of their
-* own, which keeps the sense resistors' current out of the figure.
-Vhp   xcore.xota.drvp 0 {drvp_op}
-Vhn   xcore.xota.drvn 0 {drvn_op}
+* point, or 1 mV either side of it in the differential half, so the OTA
+* outputs carry only the second stages' own current. The CMFB sense inputs
+* follow the outputs from sources of their own, which keeps the sense
+* resistors' current out of the figure.
+Vgp   gatep 0     {drvp_op}
+Vgn   gaten 0     {drvn_op}
+Vstep step  0     0
+Ehp   xcore.xota.drvp gatep step 0 1
+Ehn   xcore.xota.drvn gaten step 0 -1
 Vcm   cm    0     {vcm_out}
 Vhalf half  0     0
 Eop   oap   cm    half 0 1
@@ -33,9 +37,9 @@ Xcore vdd 0 sump sumn oap oan outp outn icore elbamp_core
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
 .control
-dc vhalf -1.1 1.1 5m
+dc vhalf -1.1 1.1 5m vstep -1m 1m 1m
 * differential half of the current the second stages draw from the outputs
 let drawn = (i(eon) - i(eop)) / 2
-wrdata core_output.txt drawn
+wrdata core_output.txt drawn v(step)
 .endc
 .end
