@@ -19,6 +19,7 @@ range stops the record with an error.
 | Feedback network | i_R1(v) from pin to summing node, i_R2(v) from output to summing node, C2 across R2, C_sum at the summing node | `network.sp`, R1 swept over 0.3 V and R2 over 1.2 V about their operating points, with the far end held |
 | OTA first stage | half-circuit current i1(vd) leaving node a | `core_pair.sp`, vd over plus and minus 40 mV with both first-stage outputs and both OTA outputs held at the operating point |
 | OTA, rest | node a (C1, g1), Rz to node z, Cc from z to the output o, second stage gm2 a into o (C_o, g_o) | `core_ac.sp`, gain from vd and output impedance, 100 Hz to 300 MHz, fitted by least squares |
+| OTA second stages | output current i_o(o) beyond its tangent at o = 0, and gm2 scaled by gm2(o) / gm2(0) | `core_output.sp`, o over plus and minus 1.1 V in 5 mV steps with the first-stage outputs held at the operating point and 1 mV either side of it |
 | CMFB sense | g_s and C_s from each channel output to the sensed common mode | `core_sense.sp`, differential admittance at 200 kHz |
 | Buffer input stage | dw/dt = omega_u(v_in) (v_in - v_out), omega_u = gm(v_in) / Cc | `buffer_input.sp`, error of the closed follower at the record's own tone over 0.45 V to 2.75 V in 10 mV steps |
 | Buffer input current | C_in(v_in) dv_in/dt into each OTA output | `buffer_input.sp`, the same sweep and tone |
@@ -31,6 +32,20 @@ buffer input currents load o through their differential half, with the charge
 (Q_in(vcm_out + o) - Q_in(vcm_out - o)) / 2, where Q_in is the integral of C_in. Each channel
 output node carries the 50 pF load, C2, the CMFB sense load and the R2 current.
 
+The second stages are not linear over the output swing. With the channel's 0.5 V differential
+offset each OTA output moves from about 0.26 V below to 0.76 V above vcm_out at the hd3 row's
+condition. Over that range the output conductance of MN2 and MP2 rises from 13.26 uS at o = 0 to
+13.36 uS at 0.25 V and 14.59 uS at 0.76 V, and gm2 falls by 0.30 % at 0.76 V (tt).
+`core_output.sp` holds the first-stage outputs (the second stages' gates) and drives the OTA
+outputs differentially about vcm_out, while the CMFB sense inputs follow the outputs from their own sources. The differential
+half of the current drawn from the outputs gives i_o(o), and the difference of the sweeps at the
+gate steps of plus and minus 1 mV gives gm2(o). The fitted g_o of `core_ac.sp` is the slope of
+i_o at o = 0 (13.29 uS against 13.26 uS), so the model adds only the part of i_o beyond that
+tangent, which leaves the small-signal fit unchanged. gm2 of the fit is scaled by gm2(o) / gm2(0)
+in the same way. The held gm2 (1.45 mS at tt) is about half of the fitted one (3.02 mS), because
+the three-node half circuit places node a at a different scale, but the product gm2 a is the same
+in the two (7.1 uA and 7.2 uA at the fundamental), so only the ratio is taken.
+
 The eleven unknowns (two pins, two summing nodes, two outputs, a, z, o and the two buffer
 integrators) obey dQ(x)/dt + F(x, t) = 0. The model solves them by the second-order backward
 difference formula with a Newton solution at every sample, starting from its own DC solution. A
@@ -42,10 +57,12 @@ The follower's omega_u and C_in are read at every tone that the model runs (200 
 `model` bench, and also 40 kHz to 1 MHz for the sweeps of `model_sweep`), and a record at a tone
 that was not read stops with an error. The quadrature part of the closed follower's error gives
 omega_u. Its in-phase part, which comes from the finite DC gain, is not carried. At tt and
-mid-supply omega_u is 1.190e8 rad/s from 40 kHz to 400 kHz and 1.192e8 rad/s at 1 MHz, and C_in
-rises from 157.1 fF to 158.0 fF over the same tones (`model_sweep` of `review/datasheet.toml`
-on commit 2da186b). The frequency sweep then gives -68.8 dBc at 1 MHz, against -67.8 dBc from
-the transistors in the datasheet.
+mid-supply the `model` bench on commit 135485a reads omega_u as 1.091e8 rad/s and C_in as
+157.1 fF at 200 kHz. On the former buffer omega_u was 1.190e8 rad/s from 40 kHz to 400 kHz and
+1.192e8 rad/s at 1 MHz, and C_in rose from 157.1 fF to 158.0 fF over the same tones
+(`model_sweep` of `review/datasheet.toml` on commit 2da186b), and that frequency sweep gave
+-68.8 dBc at 1 MHz, against -67.8 dBc from the transistors in the datasheet. The sweep was not
+run again on the present circuit.
 
 Noise is added as periodic seeded records that carry each density exactly in every bin, with
 random phases. Every source takes the same random phases, and source n of the N sources is
@@ -71,45 +88,66 @@ divided by the nominal gain of 10.
 
 ## 2 Checks against the transistors
 
-The model was brought up in three steps, each against a transistor run at tt with the drawn core
-extracted and the other blocks as schematics. The figures below are from the `model` bench of
-`signoff run signoff/elbamp.toml` on commit e5e460d and from the `model_sweep` bench of
-`review/datasheet.toml` on commit c0719d7, whose amplitude sweep is set beside the `hd3_sweep`
-runs of the crossings record. The signoff run lost one buffer row of 231 (`doc/failures.md`,
-note 13), and the `model` bench run again with every row on commit c0719d7 gave the same figures
-to the precision of the table. The sweep's records hold 2^14 samples each. Over the whole sweep,
-0.2 Vpp to 3.0 Vpp, the model is within 1.7 dB of the transistors.
+Every check is a transistor run at tt with the drawn core extracted and the other blocks as
+schematics. The table gives the rows of the `model` bench, from `signoff sim signoff/elbamp.toml
+model --corner tt` on commit 135485a, on the circuit with the 160 uA first stage and the widened
+buffer.
 
-| Step | Transistors | Model | Difference | Run |
+| Check | Transistors | Model | Difference | Figure |
 |---|---|---|---|---|
-| One buffer at 200 kHz on 50 pF, 1.90 V plus 0.513 V peak | -86.54 dBc | -86.35 dBc | 0.19 dB | `buffer_error_db` of the model bench |
-| Channel at 1.0 Vpp | -102.1 dBc | -102.4 dBc | 0.3 dB | `hd3_sweep` at tt, `model_sweep` |
-| Channel at 1.3 Vpp, 43.4 mV peak at each source for both | -100.82 dBc | -101.08 dBc | 0.26 dB | `hd3_error_1v3_db` of the model bench |
-| Channel at 1.6 Vpp | -106.1 dBc | -106.4 dBc | 0.3 dB | `hd3_sweep` at tt, `model_sweep` |
-| Channel at 2.05 Vpp, the hd3 row's condition | -106.44 dBc | -105.42 dBc | 1.02 dB | `hd3_error_db` of the model bench |
+| One buffer at 200 kHz on 50 pF, 1.94 V plus 0.514 V peak | -87.46 dBc | -87.06 dBc | 0.41 dB | `buffer_error_db` |
+| Channel at 1.3 Vpp | -103.86 dBc | -103.65 dBc | 0.21 dB | `hd3_error_1v3_db` |
+| Channel at 2.05 Vpp, the hd3 row's condition | -107.53 dBc | -107.40 dBc | 0.13 dB | `hd3_error_db` |
 
-The 1.3 Vpp row lies off the buffers' null (see below), so it checks the agreement where the
-buffers' share of HD3 counts. Its transistor run is `benches/hd3.sp` with vpeak set by the bench
-to the source peak that gives 1.3 Vpp in the model's clean record, and the model runs the same
-peak. The 1.3 Vpp row and the noise figures below are from the `model` bench of `signoff sim
-signoff/elbamp.toml model --corner tt` on commit 22cab7d, which gave the other rows of the table
-unchanged.
+The 1.3 Vpp row is `benches/hd3.sp` with vpeak set by the bench to the source peak that gives
+1.3 Vpp in the model's clean record, and the model runs the same peak. The amplitude sweep below
+sets the model beside the `hd3_sweep` runs of `review/crossings.toml` at tt. The model's figures
+come from records of 4096 samples over 31 periods on the parameters of the bench's run, which
+read within 0.3 dB of the bench's long record at 2.05 Vpp.
 
-The first step failed at first by 4.5 dB, because omega_u was read from the open-loop gain, which
-misses the loads of the closed follower on its input stage (`doc/failures.md`, note 12). The
-buffer runs then took an ideal 10 uA reference, and the channel figures were -107.8 dBc (1.40 dB
-from the transistors). Since the block runs take their reference from the bias block, as the
-channel does, the follower runs at its real current and the figures are those of the table. In
-the run with the ideal reference the buffer's harmonics agreed in magnitude (HD2, HD3 and HD5 of
-the error within 0.2 dB) and differed in phase by 10 deg to 20 deg, a lag that the quasi-static
-gm(v) does not carry.
+| Output | Transistors | Model, linear second stages | Model |
+|---|---|---|---|
+| 1.30 Vpp | -103.86 dBc | -104.42 dBc | -103.61 dBc |
+| 1.60 Vpp | -104.73 dBc | -106.08 dBc | -104.33 dBc |
+| 1.80 Vpp | -106.61 dBc | -110.04 dBc | -106.08 dBc |
+| 2.05 Vpp | -107.54 dBc | -121.50 dBc | -107.36 dBc |
+| 2.30 Vpp | -105.76 dBc | -120.17 dBc | -106.29 dBc |
+| 2.60 Vpp | -103.16 dBc | -114.77 dBc | -104.15 dBc |
 
-At the full amplitude the buffers' share of HD3 passes through a null, and the figure is set by
-the buffers' nonlinear input capacitance loading the OTA outputs (0.16 pF at mid-supply, with
-peaks of 0.36 pF near 1.12 V and 0.58 pF above 2.4 V) and by the OTA input pair. A channel run with
-ideal followers in place of the buffers gave -111.6 dBc, and one with ideal followers that still
-carried the buffers' inputs as loads gave -106.1 dBc, against -106.4 dBc with the buffers in
-place (scratch decks on the extracted core at tt, not committed). The model carries both.
+### 2.1 Second stages
+
+With linear second stages the model read -121.75 dBc at 2.05 Vpp, 14.2 dB below the
+transistors, after the first stage's tail current was doubled and the buffer widened. Its HD3 is
+the sum of two large parts, the OTA input pair and the buffers' nonlinear input capacitance on
+the OTA outputs (157 fF at mid-supply, 362 fF at 1.12 V and 555 fF at 2.45 V), and these cancel
+near 2.05 Vpp. The part that the model lacked was found with scratch runs at tt on the
+bench's netlists (not committed), listed in the table.
+
+| Run | Transistors | Model, linear second stages | Model |
+|---|---|---|---|
+| Channel, 2.05 Vpp | -107.54 dBc | -121.50 dBc | -107.36 dBc |
+| Channel with ideal followers in place of the buffers, no input load | -109.13 dBc | -126.72 dBc | -109.91 dBc |
+| Model with the transistors' common mode of the OTA outputs added at the buffer inputs | | -121.49 dBc | |
+
+The run with ideal followers puts the whole missing part in the OTA, the network or the CMFB,
+and the common-mode run clears the path through the buffers. In the channel run the OTA's
+harmonics were read at every node. The OTA's input error at 3f, less the part that its own
+linear gain needs to give the third harmonic of its outputs, was 0.57 uV in the transistors
+against 0.37 uV in the model. The difference, 0.47 uV, lies within 11 deg of the phase of a
+static cubic in vd. Through the OTA's gain (114 at 600 kHz) and its output impedance (897 Ohm a
+half circuit near 600 kHz) it stands for about 30 nA at 3f drawn from each OTA output. The
+second stages' output current with their gates held, taken over the channel's output waveform,
+gives 25.8 nA, and the CMFB sense resistors give 1e-5 nA. `core_output.sp` now carries that sweep,
+and with i_o(o) alone the model read -108.07 dBc at 2.05 Vpp (0.53 dB from the transistors) and
+-103.69 dBc at 1.3 Vpp. Adding gm2(o) brought the figures of the table above and took the error
+at 2.6 Vpp from 1.85 dB to 0.99 dB.
+
+The first bring-up of the buffer failed by 4.5 dB, because omega_u was read from the open-loop
+gain, which misses the loads of the closed follower on its input stage (`doc/failures.md`, note
+12). Read from the closed follower with an ideal 10 uA reference, the buffer's harmonics agreed
+in magnitude (HD2, HD3 and HD5 of the error within 0.2 dB) and differed in phase by 10 deg to
+20 deg, a lag that the quasi-static gm(v) does not carry. The block runs now take their reference
+from the bias block, as the channel does.
 
 The model's noise is checked against `benches/model/channel_noise.sp`, a `.noise` run of the same
 netlists with the mixer sources of `benches/hd3.sp` (their rppd noisy) at the hd3 bench's DC
@@ -117,13 +155,15 @@ offset, at the corner and its temperature. The model runs the same condition, to
 every noise source. Both are referred to the input in the same way: the output noise density is
 summed over the model's own bins from 11.0 kHz to 2.0 MHz, and its root is divided by the
 nominal gain of 10 from the pins to the output. The bench prints both figures and
-`noise_error_db`, the ratio of the two in decibels. The table gives them at tt.
+`noise_error_db`, the ratio of the two in decibels. The table gives them at tt. The first row is
+from the bench on commit 135485a, and the scratch rows from the former circuit on commit 22cab7d,
+where the bench row read 16.07 uVrms and 15.95 uVrms.
 
 | Condition | Transistors | Model | Difference | Run |
 |---|---|---|---|---|
-| Mixer source noisy, as in the bench | 16.07 uVrms | 15.95 uVrms | 0.07 dB | `noise_error_db` of the model bench |
-| Mixer source noiseless | 14.92 uVrms | 14.81 uVrms | 0.06 dB | scratch run on the bench's files |
-| Mixer source noiseless, R1 noise as the former model placed it | 14.92 uVrms | 17.38 uVrms | 1.33 dB | scratch run on the bench's files |
+| Mixer source noisy, as in the bench | 15.33 uVrms | 15.23 uVrms | 0.05 dB | `noise_error_db` of the model bench |
+| Mixer source noiseless | 14.92 uVrms | 14.81 uVrms | 0.06 dB | scratch run on the bench's files, former circuit |
+| Mixer source noiseless, R1 noise as the former model placed it | 14.92 uVrms | 17.38 uVrms | 1.33 dB | scratch run on the bench's files, former circuit |
 
 The scratch runs used the parameters and the `channel_noise.sp` deck of the bench's tt run, with
 the rppd of the mixer source replaced by a noiseless resistor of the same value read from
@@ -137,7 +177,8 @@ injected all of it into the summing node. With the 1 kOhm source in place only R
 the largest noise source of the channel, so the model read 1.35 dB high. The noise current of
 each resistor now flows across the resistor itself, pin to summing node for R1 and output to
 summing node for R2, and the division follows from the circuit. A hand calculation at low
-frequency with the tt densities gives the shares below, referred to the input as above.
+frequency with the tt densities of the former circuit gives the shares below, referred to the
+input as above.
 
 | Source | Input-referred noise, 10 kHz to 2 MHz |
 |---|---|
@@ -156,14 +197,14 @@ transistors' density is 0.9 dB above the model's, a flicker part that the block 
 carry, but these bins are 1 % of the band. Neither part was traced further.
 
 The table gives the dynamic range and the model's noise in the noisy record at tt, with the tone
-running.
+running, from the bench on commit 135485a.
 
 | Noise taken at | Input-referred noise, 10 kHz to 2 MHz | Dynamic range over 2 MHz |
 |---|---|---|
-| 27 C, the corner's runs | 15.95 uVrms | 72.77 dB |
-| 85 C, the noise row's temperature | 17.96 uVrms | 71.76 dB |
+| 27 C, the corner's runs | 15.23 uVrms | 73.21 dB |
+| 85 C, the noise row's temperature | 16.99 uVrms | 72.27 dB |
 
-`dr_db` is 71.76 dB. Before the source noise was added and R1's noise placed across R1, the bench
+`dr_db` is 72.27 dB. Before the source noise was added and R1's noise placed across R1, the bench
 gave 72.0 dB at 27 C with 17.4 uVrms.
 
 ## 3 Planted distortion fault
@@ -171,8 +212,9 @@ gave 72.0 dB at 27 C with 17.4 uVrms.
 The distortion fault of the project (`tests/faults/core_bias_width.patch`) enters the bias block's
 mirror to the core, MN1, as 0.8 um wide instead of 8 um. The model sees it because its core runs
 take their reference from the bias block as the channel does. The table gives the model and the
-transistors at tt for that width and for milder ones. The design and the fault are the `model`
-bench of `signoff run signoff/elbamp.toml` on commit e5e460d and its fault run. The widths between
+transistors at tt for that width and for milder ones, on the former circuit with the 80 uA first
+stage. The design and the fault are the `model` bench of `signoff run signoff/elbamp.toml` on
+commit e5e460d and its fault run. The widths between
 come from scratch runs on patched netlists, with the model's core taken from the patched runs, its
 buffer curves from the earlier run with the ideal reference, and a 4096-sample record of 7 periods.
 
@@ -185,7 +227,14 @@ buffer curves from the earlier run with the ideal reference, and a 4096-sample r
 | 0.8 um (the fault) | -60.3 dBc | -59.8 dBc | 2.021 Vpp |
 
 On commit 22cab7d the `model` bench on a copy of the tree with the patch applied gave -60.27 dBc
-from the transistors and -59.76 dBc from the model, so `hd3_model` fails as it must.
+from the transistors and -59.76 dBc from the model, so `hd3_model` failed as it must.
+
+This fault is no longer caught on the present circuit. With the doubled tail and the wider buffer,
+the `model` bench of `signoff sim signoff/elbamp.toml model --corner tt` on a copy of the tree at
+commit 135485a with the patch applied gave -77.80 dBc from the transistors and -77.49 dBc from
+the model (0.31 dB apart, 2.045 Vpp), so `hd3_model` passes with the fault in place. The same run
+missed only the stretch row `dynamic_range` (69.11 dB). The fault needs a narrower mirror or
+another slip before the fault entry of `signoff/elbamp.toml` can expect `hd3_model` to fail.
 
 A slip in the buffers' class-AB bias was tried first and rejected, because the model does not
 follow it (section 4).
@@ -194,11 +243,17 @@ follow it (section 4).
 
 The model holds the common mode of the OTA outputs fixed, so it carries no CMFB dynamics and no
 conversion from common mode to differential. The model's HD2 is not taken as a figure of the
-channel, since the model has no common-mode path. The OTA half circuit has three nodes and matches
-the gain and output-impedance runs within 3.4 dB up to 300 MHz, the largest error lying at the top
-of that band. Below 200 kHz the transistors show a distortion part that does not fall with
-frequency and that the model does not carry (-117.3 dBc against -133.5 dBc at 40 kHz,
-`make plots`).
+channel, since the model has no common-mode path. A scratch run that added the transistors'
+common mode of the OTA outputs at the buffer inputs moved the model's HD3 by 0.01 dB, so this
+path is not needed for HD3 at the hd3 row's condition. The OTA half circuit has three nodes and
+matches the gain and output-impedance runs within 2.75 dB (`core_fit_db` at tt) up to 300 MHz,
+the largest error lying at the top of that band. The second stages are taken with their gates
+held, so gm2 is linear in node a, which swings 5 mV at the hd3 row's condition.
+
+On the former circuit the transistors showed a distortion part below 200 kHz that did not fall
+with frequency and that the model did not carry (-117.3 dBc against -133.5 dBc at 40 kHz, `make
+plots`). The second stages' output current is static and is a candidate for that part, but the
+frequency sweep was not run again with it.
 
 The buffer is a quasi-static integrator with a static output stage, without the nulling resistor
 and the inner poles of the real loop. It follows neither the class-AB bias of the output stage
