@@ -33,18 +33,19 @@ buffer input currents load o through their differential half, with the charge
 output node carries the 50 pF load, C2, the CMFB sense load and the R2 current.
 
 The second stages are not linear over the output swing. With the channel's 0.5 V differential
-offset each OTA output moves from about 0.26 V below to 0.76 V above vcm_out at the hd3 row's
-condition. Over that range the output conductance of MN2 and MP2 rises from 13.26 uS at o = 0 to
-13.36 uS at 0.25 V and 14.59 uS at 0.76 V, and gm2 falls by 0.30 % at 0.76 V (tt).
-`core_output.sp` holds the first-stage outputs (the second stages' gates) and drives the OTA
-outputs differentially about vcm_out, while the CMFB sense inputs follow the outputs from their own sources. The differential
-half of the current drawn from the outputs gives i_o(o), and the difference of the sweeps at the
-gate steps of plus and minus 1 mV gives gm2(o). The fitted g_o of `core_ac.sp` is the slope of
-i_o at o = 0 (13.29 uS against 13.26 uS), so the model adds only the part of i_o beyond that
-tangent, which leaves the small-signal fit unchanged. gm2 of the fit is scaled by gm2(o) / gm2(0)
-in the same way. The held gm2 (1.45 mS at tt) is about half of the fitted one (3.02 mS), because
-the three-node half circuit places node a at a different scale, but the product gm2 a is the same
-in the two (7.1 uA and 7.2 uA at the fundamental), so only the ratio is taken.
+offset the half-circuit output o moves from about -0.26 V to 0.76 V at the hd3 row's condition.
+Over that range the output conductance of MN2 and MP2 rises from 13.26 uS at o = 0 to 13.36 uS
+at 0.25 V and 14.59 uS at 0.76 V, and gm2 falls by 0.30 % at 0.76 V (tt). `core_output.sp` holds
+the first-stage outputs (the second stages' gates) and drives the OTA outputs differentially
+about vcm_out, while the CMFB sense inputs follow the outputs from their own sources. The
+differential half of the current drawn from the outputs gives i_o(o), and the difference of the
+sweeps at the gate steps of plus and minus 1 mV gives gm2(o). The fitted g_o of `core_ac.sp` is
+the slope of i_o at o = 0 (13.29 uS against 13.26 uS), so the model adds only the part of i_o
+beyond that tangent, which leaves the small-signal fit unchanged. gm2 of the fit is scaled by
+gm2(o) / gm2(0) in the same way. The held gm2 (1.45 mS at tt) is about half of the fitted one
+(3.02 mS), because the three-node half circuit places node a at a different scale, but the
+product gm2 a is the same in the two (7.1 uA and 7.2 uA at the fundamental), so only the ratio
+is taken.
 
 The eleven unknowns (two pins, two summing nodes, two outputs, a, z, o and the two buffer
 integrators) obey dQ(x)/dt + F(x, t) = 0. The model solves them by the second-order backward
