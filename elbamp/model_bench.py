@@ -197,7 +197,7 @@ def output_curves(rows):
     """Output current and gm2 of the second stages against o.
 
     core_output.txt holds one sweep of o for each gate step of the
-    differential half, -1 mV, 0 and +1 mV in that order.
+    differential half, -1 mV, 0 and +1 mV.
     """
     steps = np.unique(rows[:, 3])
     if steps.size != 3 or not np.allclose(steps, (-GATE_STEP, 0.0, GATE_STEP),
