@@ -261,8 +261,9 @@ and the inner poles of the real loop. It follows neither the class-AB bias of th
 nor its ringing, so a buffer that idles too low, rings or oscillates in the transistors does not
 do so in the model. The table gives the runs that showed it, made at tt on patched copies of the
 former circuit's netlists (not committed) with the class-AB control pair MN10 and MP10 drawn
-longer than its 0.5 um, before the model took its source noise and its tone list. Neither change touches the
-HD3 record at 200 kHz, and the design's model HD3 read -105.42 dBc before and after them.
+longer than its 0.5 um, before the model took its source noise and its tone list. Neither change
+touches the HD3 record at 200 kHz, and the design's model HD3 read -105.42 dBc before and after
+them.
 
 | MN10 and MP10 length | Output stage at rest | Transistor HD3 | Model HD3 |
 |---|---|---|---|
