@@ -1,10 +1,13 @@
 # elbamp crossings and review runs
 
-These runs were made outside CI on circuits and benches equal to those of commit 137a803, in which
-the buffer's MPC is 4/2 um (section 1). In every channel bench the core (elbamp_ota and
-elbamp_cmfb) is its extracted layout with capacitance only, and the bias, network and buffer cells
-are schematics with estimated wire loads. The buffer_op and buffer_gm benches simulate one buffer
-schematic alone. Section 5 gives the commands and the configuration that made every figure.
+Sections 1 to 5 were run outside CI on circuits and benches equal to those of commit 137a803, in
+which the buffer's MPC is 4/2 um (section 1) and the OTA's tail is 80 uA. Sections 6 and 7 were
+run on the present circuits (commit CROSS_COMMIT): the OTA's tail at 160 uA, and the buffer with
+its summing circuit and class-AB control five times wider, Rz 8.5 um and Cc 40 x 40 um. In every
+channel bench the core (elbamp_ota and elbamp_cmfb) is its extracted layout with capacitance only,
+and the bias, network and buffer cells are schematics with estimated wire loads. The buffer_op
+and buffer_gm benches simulate one buffer schematic alone. Section 5 gives the commands and the
+configuration that made every figure of sections 1 to 4, and section 6 those of sections 6 and 7.
 
 ## 1 Buffer cascode bias
 
@@ -280,3 +283,61 @@ the added corners and at the review benches' conditions. The review benches are 
 
 The hd3 post takes `--min-vpp` (default 2.0 Vpp) and `--offset-mv` (default 50 mV, held to a window
 of +-0.5 mV), so the sign-off hd3 row keeps its checks exactly.
+
+## 6 Band-edge crossings
+
+`make crossings-band` ran the three loop benches with 10 pF and 50 pF and `hd3_band` at 1 MHz
+(2.05 Vpp, 50 mV offset, 50 pF) at every crossing of section 4, on the present circuits. Each
+phase and gain margin is the worst of both loads, both sides and the three DC points of its
+bench. The table gives the worst figure at each crossing.
+
+| Crossing | pm_differential | pm_common_mode | pm_buffer | Buffer gain margin | HD3 at 1 MHz |
+|---|---|---|---|---|---|
+| ff, 3.0 V, 85 C | 62.8 deg | 70.9 deg | 53.4 deg | 18.5 dB | -82.6 dBc |
+| ss, 3.6 V, -40 C | 73.3 deg | 80.5 deg | 64.9 deg | 13.8 dB | -79.3 dBc |
+| tt, 3.0 V, 27 C | 67.5 deg | 76.9 deg | 58.5 deg | 16.7 dB | -85.7 dBc |
+| ff, 3.6 V, -40 C, wcs passives | 74.1 deg | 80.9 deg | 66.1 deg | 12.4 dB | -78.1 dBc |
+| ff, 3.6 V, 85 C, wcs passives | 69.8 deg | 78.3 deg | 64.0 deg | 15.7 dB | **-65.98 dBc** |
+| ss, 3.0 V, -40 C, bcs passives | 64.8 deg | 74.6 deg | 52.4 deg | 16.2 dB | -81.2 dBc |
+| ss, 3.0 V, 85 C, bcs passives | 62.5 deg | 71.0 deg | 52.7 deg | 19.5 dB | -77.3 dBc |
+| slow_cold, mixer at vdd/2 + 0.3 V | 72.2 deg | 80.1 deg | 63.3 deg | 14.3 dB | -86.0 dBc |
+| slow_cold, mixer at vdd/2 - 0.3 V | 72.1 deg | 80.3 deg | 63.1 deg | 14.3 dB | -80.6 dBc |
+
+The ibias crossings are given below in the same way.
+
+| Corner | ibias | pm_differential | pm_common_mode | pm_buffer | Buffer gain margin | HD3 at 1 MHz |
+|---|---|---|---|---|---|---|
+IBIAS_ROWS
+
+Two cases failed. HD3 at 1 MHz at ff, 3.6 V, 85 C with wcs passives is -65.98 dBc, 0.02 dB past
+the -66 dBc of the hd3_band row (HD2 -76.0 dBc, HD4 -72.2 dBc, THD -64.6 dBc). It is 5 dB worse
+than at fast_hot with bcs passives (-71.1 dBc), where ideal followers in place of the buffers give
+-92.5 dBc, so the buffers set it: each buffer follows with an error of its Miller current over an
+input gm that moves by up to 7.8 % along the swing, and at 1 MHz that error is large enough to
+reach the limit once the wcs capacitors slow both the buffer and the outer loop. The case is not
+mended and stands open in `signoff/pending`. The second failure was the bench's: at slow_cold with
+the mixer 0.3 V above vdd/2 and 10 pF, the operating point of `stb_differential` and
+`stb_common_mode` failed through every gmin and source step (failure note 20). The three loop
+decks now set a 1 TOhm shunt, and the cm_shift rows above come from their rerun into
+`build/crossings/cm_shift_fixed`. The buffer loop's gain margin is at least 12.4 dB at every
+crossing, against the 10 dB of the gm_buffer row, and the least phase margins are those of the
+buffer loop on 50 pF at the slow corners with bcs passives (52.4 deg).
+
+## 7 HD3 against frequency
+
+`make hd3-frequency` ran `hd3_band` at tt and slow_hot over 100 kHz to 2 MHz, each tone at
+2.05 Vpp with 50 mV of offset on 50 pF. The table gives HD3 and the THD (HD2 to HD5).
+
+| Tone | HD3, tt | THD, tt | HD3, slow_hot | THD, slow_hot |
+|---|---|---|---|---|
+| 100 kHz | -112.2 dBc | -103.6 dBc | -107.6 dBc | -98.4 dBc |
+| 200 kHz | -107.6 dBc | -95.7 dBc | -98.2 dBc | -88.8 dBc |
+| 500 kHz | -99.0 dBc | -81.3 dBc | -84.6 dBc | -73.5 dBc |
+| 1 MHz | -76.2 dBc | -68.2 dBc | -78.3 dBc | -61.1 dBc |
+| 1.5 MHz | -62.2 dBc | -58.4 dBc | -61.9 dBc | -52.2 dBc |
+| 2 MHz | -51.6 dBc | -49.5 dBc | -48.5 dBc | -44.0 dBc |
+
+At 200 kHz the band-edge deck gives the same HD3 as the hd3 bench within 0.05 dB at both
+corners. Above 1 MHz HD3 rises by about 25 dB an octave, faster than the f cubed of the OTA pair's
+Miller current, and at slow_hot the fourth harmonic exceeds the third from 1 MHz on (-62.9 dBc at
+1 MHz, -46.7 dBc at 2 MHz). The part that sets the band edge was not traced.

@@ -191,3 +191,22 @@ of `benches/stb_common_mode.sp` failed through dynamic and true gmin stepping an
 on 50 pF and the other loop benches converged (`make crossings-band`). The buffer's idle switch
 mirrors leave nodes nearly open, as in the hd3 bench at fast_cold. The deck now sets the same
 1 TOhm shunt as the hd3 bench, and the case converges with 80.2 deg.
+
+## 21 Model HD3 14 dB below the transistors after the first stage was made linear
+
+With the OTA's tail doubled, the model read -121.5 dBc at the hd3 row's condition at tt against
+-107.5 dBc from the transistors (model_agreement 14.2 dB, limit 2 dB), because two larger parts
+cancelled in the model near 2 Vpp and the transistors kept a part that the model lacked. Runs with
+ideal followers in place of the buffers (transistors -109.1 dBc, model -126.7 dBc) placed it in the
+OTA, and a sweep of the second stages' output current with their gates held found it: the output
+conductance of MN2 and MP2 rises by about 10 % over the 0.5 V offset plus swing, which gives about
+26 nA at the third harmonic, hidden before under the pair's distortion. The model now takes the
+second stages' output current and gm2 against the output level from a block run
+(`benches/model/core_output.sp`), and reads -107.4 dBc (0.13 dB).
+
+## 22 Fitted second-stage gm twice the real one
+
+The three-node fit of the OTA half circuit gives a gm2 of 3.02 mS where the held second stage has
+1.45 mS, because the fit sets the internal node at another scale while the product of gm2 and
+that node's voltage still matches. The model therefore takes only the ratio gm2(o) / gm2(0) from
+the block run and never its absolute value.
