@@ -123,35 +123,35 @@ falling from the upper end of its swing, and the channel's own edges are at leas
 
 ## 5 Typical curves
 
-Each picture is drawn by `doc/plots.py` from the run folders of `make plots` and `make hd3-sweep`,
-with the drawn core extracted and the other blocks as schematics, and the model curves from the
-`model_sweep` bench. The transistor runs were made on the circuits of commit 137a803, which the
-later commits leave unchanged, and the model curves on commit c0719d7.
+Each picture is drawn by `doc/plots.py` from the run folders of `make plots`, `make hd3-sweep`
+and `make hd3-frequency`, with the drawn core extracted and the other blocks as schematics, and
+the model curves from the `model_sweep` bench. Every run was made on the circuits of commit
+PLOT_COMMIT.
 
 ![Gain and phase](plots/gain_phase.png)
 
 Gain and phase from the pins to the outputs on 50 pF at the five corners (`ac`). The -3 dB
-bandwidth is lowest at slow_hot (3.09 MHz).
+bandwidth is lowest at slow_hot (5.38 MHz).
 
 ![HD3 against amplitude](plots/hd3_amplitude.png)
 
 HD3 at 200 kHz against the output swing with 50 mV of offset, transistors at tt and slow_hot
-(`hd3_sweep`) and the model at tt. HD3 follows the buffers' input-pair handover and is not a power
-law of the amplitude (`doc/crossings.md`, section 2). The model is within 1.7 dB of the
-transistors at every amplitude from 0.2 Vpp to 3.0 Vpp.
+(`hd3_sweep`) and the model at tt. Below about 1 Vpp HD3 follows a cubic law (-135.1 dBc at
+0.2 Vpp and -118.8 dBc at 0.5 Vpp at tt), and above it the model places it in the buffers' input-pair
+handover and the OTA's second stages, which together give at tt a shallow dip near 2 Vpp
+(-107.5 dBc) between -103.9 dBc at 1.3 Vpp and -100.0 dBc at 3.0 Vpp. AMPLITUDE_MODEL
 
 ![HD3 against frequency](plots/hd3_frequency.png)
 
-HD3 at 2.05 Vpp with 50 mV of offset against the tone frequency at tt (`hd3_frequency`) and from
-the model. Above 200 kHz HD3 rises with the Miller currents, to -67.8 dBc at 1 MHz, and the model
-follows within 2.1 dB. Below 200 kHz the transistor figure falls more slowly than the model's
-(-117.3 dBc against -133.5 dBc at 40 kHz), which shows a part that does not fall with frequency
-and that the model does not carry.
+HD3 at 2.05 Vpp with 50 mV of offset against the tone frequency at tt and slow_hot (`hd3_band`)
+and from the model at tt. HD3 rises from -112.2 dBc at 100 kHz to -76.2 dBc at 1 MHz at tt, and
+by about 25 dB an octave above 1 MHz, to -51.6 dBc at 2 MHz (`doc/crossings.md`, section 7).
+FREQUENCY_MODEL
 
 ![Input noise](plots/noise.png)
 
 Input-referred noise density with the pins driven from zero impedance, at tt and 27 C
-(19.6 uVrms from 10 kHz to 2 MHz) and at 85 C (22.3 uVrms) (`noise`).
+(18.2 uVrms from 10 kHz to 2 MHz) and at 85 C (20.5 uVrms) (`noise`).
 
 ![Return ratios](plots/return_ratio.png)
 
@@ -161,20 +161,34 @@ input offset (`stb_differential`, `stb_common_mode`, `stb_buffer`, buffer p side
 ![Step response](plots/step.png)
 
 Response to a 0.2 V differential step at the pins (2 V at the output) through the mixer source on
-50 pF at tt (`step`). The slower edge slews at 17.4 V/us from 10 % to 90 % and settles to 1 % in
-233 ns. The 10 % to 90 % time of 92 ns is close to that of the small-signal bandwidth, so the step
-is hardly limited by slewing.
+50 pF at tt (`step`). The slower edge slews at 24.1 V/us from 10 % to 90 % of the step and
+settles to 1 % in 198 ns.
 
 ## 6 Channel model
 
 The model carries the channel's gain, poles and zero, its nonlinearity and its noise in the time
 domain, with every parameter from block runs at the corner being run. It is described in
-`doc/model.md`. At tt its HD3 at the hd3 row's condition is -105.4 dBc against -106.4 dBc from the
-transistors of the same bench. One buffer alone on 50 pF at 200 kHz is matched within
-0.19 dB. The dynamic range over 2 MHz referred to 2 Vpp is 72.0 dB, with the model's own
-input noise of 17.4 uVrms from 10 kHz to 2 MHz. That figure is taken with the mixer's 1 kOhm
-source in place, while the noise row drives the pins from zero impedance, which gives the OTA a
-higher noise gain.
+`doc/model.md`. The table gives its figures at tt from the `model` bench of the run of section 4,
+each against the transistor run of the same netlists.
+
+| Figure | Model | Transistors | Difference |
+|---|---|---|---|
+| HD3 at the hd3 row's condition (2.05 Vpp, 200 kHz) | M_HD3 dBc | T_HD3 dBc | M_ERR dB |
+| HD3 at 1.3 Vpp, 200 kHz | M_HD3B dBc | T_HD3B dBc | M_ERRB dB |
+| One buffer alone on 50 pF at 200 kHz, HD3 | M_BUF dBc | T_BUF dBc | M_ERRC dB |
+| Input noise, 10 kHz to 2 MHz, mixer source in place, 27 C | M_NOISE uVrms | T_NOISE uVrms | M_ERRN dB |
+
+The dynamic range over 2 MHz referred to 2 Vpp is M_DR27 dB at 27 C and M_DR85 dB at 85 C, the
+noise row's temperature, where the model takes its noise densities from the same block runs
+repeated at 85 C and keeps the distortion of the corner's runs. The stretch row judges the lower
+figure. The noise figures are taken with the mixer's 1 kOhm source in place and its own 4kTR
+noise, while the noise row drives the pins from zero impedance, which gives the OTA a higher noise
+gain. The model does not follow the buffer's class-AB bias or its ringing: with the class-AB
+control pair drawn 2 um long the transistors read -100.8 dBc and the model -106.5 dBc, and at
+3 um the channel oscillates (-55 dBc) while the model reads -99.3 dBc (runs on patched copies of
+the former circuits, not kept). Nor does it follow buffers that run short of current: with every
+block on a tenth of its current (the bias block's reference diode entered ten times too wide)
+the transistors read -59.8 dBc and the model, before its second-stage terms, -69.5 dBc.
 
 ## 7 Offset and mismatch
 
