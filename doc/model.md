@@ -234,8 +234,13 @@ This fault is no longer caught on the present circuit. With the doubled tail and
 the `model` bench of `signoff sim signoff/elbamp.toml model --corner tt` on a copy of the tree at
 commit 135485a with the patch applied gave -77.80 dBc from the transistors and -77.49 dBc from
 the model (0.31 dB apart, 2.045 Vpp), so `hd3_model` passes with the fault in place. The same run
-missed only the stretch row `dynamic_range` (69.11 dB). The fault needs a narrower mirror or
-another slip before the fault entry of `signoff/elbamp.toml` can expect `hd3_model` to fail.
+missed only the stretch row `dynamic_range` (69.11 dB). The fault entry of `signoff/elbamp.toml`
+stays, and its miss is listed in `signoff/pending`. A second slip of the same kind, the bias
+block's reference diode MN0 entered 80 um wide instead of 8 um
+(`tests/faults/bias_reference_width.patch`), puts every block of the channel on a tenth of its
+current. On a copy of the tree at commit 11c9e21 the transistors read -59.8 dBc at tt and the
+model -69.8 dBc (model bench), because the model does not follow buffers that run short of
+current, so that fault is not caught either and is listed beside the first.
 
 A slip in the buffers' class-AB bias was tried first and rejected, because the model does not
 follow it (section 4).
