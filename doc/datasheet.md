@@ -188,7 +188,7 @@ control pair drawn 2 um long the transistors read -100.8 dBc and the model -106.
 3 um the channel oscillates (-55 dBc) while the model reads -99.3 dBc (runs on patched copies of
 the former circuits, not kept). Nor does it follow buffers that run short of current: with every
 block on a tenth of its current (the bias block's reference diode entered ten times too wide)
-the transistors read -59.8 dBc and the model, before its second-stage terms, -69.5 dBc.
+the transistors read -59.8 dBc at tt and the model -69.8 dBc.
 
 ## 7 Offset and mismatch
 
