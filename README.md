@@ -165,18 +165,22 @@ The files of the project are laid out as below.
 
 ## 7 Sign-off verdict
 
-`signoff run signoff/elbamp.toml` ends with SIGNOFF PASS, because every row of the specification
-is met at its corners, both planted faults of the configuration are caught, the locked tables
-equal the lock, and `signoff/pending` is empty. Only SIGNOFF PASS is signed off. The verdict
-holds for the netlists that the configuration simulates, which are the extracted core and the
-schematics of the bias block, the buffers and the network with estimated wire loads, so the
-drawing of those blocks is the remaining step before the channel as a whole is signed off on its
-layout. The stretch rows are printed and gate nothing. Both are met (hd3_typical -106.4 dBc and
-dynamic_range 72.0 dB).
+`signoff run signoff/elbamp.toml` ends with SIGNOFF OPEN. Every row of the specification and of
+the project is met at its corners and the locked tables equal the lock, but two of the three
+planted faults of the configuration are no longer caught, and they stand in `signoff/pending` as
+listed misses with the three crossings at which HD3 at 1 MHz misses its limit. Only SIGNOFF PASS
+is signed off, so the channel is not signed off while they stand. The verdict holds for the
+netlists that the configuration simulates, which are the extracted core and the schematics of
+the bias block, the buffers and the network with estimated wire loads. The stretch rows are
+printed and gate nothing: hd3_typical and dynamic_range are met, and hd3_band_edge (2 MHz) is
+missed at every corner.
 
-The run also applies each planted fault of `tests/faults/` to a copy of the project and reruns its
-row, which must fail: the buffer's Miller capacitor returned to vss (pm_buffer), and the bias
-block's mirror to the core entered 0.8 um wide instead of 8 um, which starves the OTA and raises
-the model's HD3 past its limit through the block runs (hd3_model).
+The run applies each planted fault of `tests/faults/` to a copy of the project and reruns its
+row, which must fail. The buffer's Miller capacitor returned to vss fails pm_buffer. The bias
+block's mirror to the core entered 0.8 um wide instead of 8 um, and its reference diode entered
+80 um wide instead of 8 um, were aimed at hd3_model through the model's block runs, but neither
+fails it now: the first leaves HD3 at -77.5 dBc (model) with the 160 uA first stage, and in the
+second the model reads -69.8 dBc where the transistors read -59.8 dBc, because the model does not
+follow buffers that run short of current (`doc/model.md`).
 `signoff run signoff/elbamp_core.toml` judges the drawn core alone (DRC, LVS, the extracted
 function at the five corners and the crossed-drains layout fault) and ends with SIGNOFF PASS.
