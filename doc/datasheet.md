@@ -125,8 +125,8 @@ falling from the upper end of its swing, and the channel's own edges are at leas
 
 Each picture is drawn by `doc/plots.py` from the run folders of `make plots`, `make hd3-sweep`
 and `make hd3-frequency`, with the drawn core extracted and the other blocks as schematics, and
-the model curves from the `model_sweep` bench. Every run was made on the circuits of commit
-PLOT_COMMIT.
+the model curves from the `model_sweep` bench. The transistor runs were made on the circuits of
+commit fbf8250, which the later commits leave unchanged, and the model curves on commit 11c9e21.
 
 ![Gain and phase](plots/gain_phase.png)
 
@@ -139,14 +139,16 @@ HD3 at 200 kHz against the output swing with 50 mV of offset, transistors at tt 
 (`hd3_sweep`) and the model at tt. Below about 1 Vpp HD3 follows a cubic law (-135.1 dBc at
 0.2 Vpp and -118.8 dBc at 0.5 Vpp at tt), and above it the model places it in the buffers' input-pair
 handover and the OTA's second stages, which together give at tt a shallow dip near 2 Vpp
-(-107.5 dBc) between -103.9 dBc at 1.3 Vpp and -100.0 dBc at 3.0 Vpp. AMPLITUDE_MODEL
+(-107.5 dBc) between -103.9 dBc at 1.3 Vpp and -100.0 dBc at 3.0 Vpp. The model is within 1.2 dB of the
+transistors at every amplitude from 0.2 Vpp to 3.0 Vpp at tt.
 
 ![HD3 against frequency](plots/hd3_frequency.png)
 
 HD3 at 2.05 Vpp with 50 mV of offset against the tone frequency at tt and slow_hot (`hd3_band`)
 and from the model at tt. HD3 rises from -112.2 dBc at 100 kHz to -76.2 dBc at 1 MHz at tt, and
 by about 25 dB an octave above 1 MHz, to -51.6 dBc at 2 MHz (`doc/crossings.md`, section 7).
-FREQUENCY_MODEL
+The model follows the transistors within 0.2 dB at 100 kHz and 200 kHz, but reads -89.1 dBc at
+1 MHz against -76.2 dBc, so the part that sets HD3 towards the band edge is not in the model.
 
 ![Input noise](plots/noise.png)
 
