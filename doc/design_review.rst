@@ -205,9 +205,12 @@ and its status, are listed in the table below.
        its noise and the split wells cost more than the larger tail (section 2.5)
      - Project rows hd3_band (1 MHz, every corner) and hd3_band_edge (2 MHz, stretch), THD
        printed beside HD3, ``make crossings-band`` and ``make hd3-frequency``
-     - hd3_band met: at most -71.1 dBc (fast_hot). hd3_band_edge missed: -48.5 dBc at
-       slow_hot, -51.6 dBc at tt (stretch). With ideal followers the OTA alone reads -85 dBc or
-       better at 1 MHz at every corner, so the buffers set the 1 MHz figure
+     - hd3_band met at the five corners: at most -71.1 dBc (fast_hot). It misses at three
+       crossings, -65.40 dBc at slow_hot and -65.85 dBc at tt with 8 uA of ibias and -65.98 dBc
+       at ff, 3.6 V, 85 C with wcs passives, which are open (crossings record, section 6).
+       hd3_band_edge missed: -48.5 dBc at slow_hot, -51.6 dBc at tt (stretch). With ideal
+       followers the OTA alone reads -85 dBc or better at 1 MHz at every corner, so the buffers
+       set the 1 MHz figure
    * - RV10
      - The buffer's nulling resistors (2.1 kOhm) cancelled the 50 pF output pole and left the
        return ratio flat on 10 pF, with 5.5 dB of gain margin near 190 MHz at ff, 3.6 V, -40 C
@@ -238,8 +241,8 @@ and its status, are listed in the table below.
      - The follower's complex error is read at each tone that the model runs, and the agreement
        is printed also at 1.3 Vpp
      - The model bench's hd3_error_1v3_db
-     - Fixed in the bench. At 1.3 Vpp the model is within 0.6 dB. At 2.05 Vpp the model now
-       passes through a deep null that the transistors do not (model_agreement, section 2.6)
+     - Fixed. At 1.3 Vpp the model is within 0.21 dB and at 2.05 Vpp within 0.13 dB, after the
+       second stages' output terms were added (section 2.6)
    * - RV13
      - The model does not follow the buffer's class-AB bias or its ringing
      - minor
@@ -387,3 +390,47 @@ and a 1 MOhm Thevenin source on that line stopped in the same way, while a 5 ns 
 or a reltol of 1e-5, carried the run through. Those comparisons were made in scratch decks of
 one channel, at fixed supplies from 1.40 V to 1.48 V or on the 1 ms ramp, on the circuits of
 commit bf2fa58, and are not kept.
+
+2.5 RV9 and RV15, the OTA's first stage
+----------------------------------------
+
+The pair's open-loop HD3 for the current that it must deliver is about k (i / Iss)^2 / 4, with
+k from 1/3 in weak inversion to 1/8 in strong inversion, and the loop divides it by about fc / f.
+At 1 MHz the old pair (gm/Id 18, 80 uA tail, fc near 5.4 MHz) gave -65.2 dBc by hand against
+-69.6 dBc with ideal followers in place of the buffers, and the 160 uA tail (gm/Id 13, fc near
+8.3 MHz) gives -85.7 dBc by hand against -89.5 dBc. Pairs of 200/1 um and 100/1 um at the same
+tail gave no more (-83.7 dBc at tt) or lost the loop's crossover (4.6 MHz), so the 400/1 um pair
+was kept. A series degeneration resistor of about 1.4 kOhm (gm Rs = 1) fits in the 0.27 V of tail
+margin left at slow_cold with the mixer 0.3 V high, but halves gm and brings the OTA's noise from
+about 13 uV to about 20 uV, and split tails put two 0.5 mS tail sources into the differential
+output, so neither was simulated. The Miller capacitors stay 41 x 41 um, because 36 x 36 um gained
+2 dB at 2 MHz but left 60.4 deg of differential margin at fast_hot on 50 pF before the buffer was
+changed. These runs were made on schematic copies of the core with the former buffer.
+
+The input pair's n-well is 70 um by 28.2 um (1974 um2, 196 um of perimeter). The kit's n-well to
+substrate figures (70.1 aF/um2 and 471 aF/um at 0 V) give 237 fF at 0 V and about 125 fF at the
+tail's bias. One run at tt on the extracted core with 0.24 pF from the tail to vss gave the figures
+below.
+
+================  ==============  ===================
+Figure            Without         With 0.24 pF
+================  ==============  ===================
+HD3 at 1 MHz      -84.84 dBc      -84.85 dBc
+pm_differential   72.38 deg       72.38 deg
+pm_common_mode    77.4 deg (tt)   77.0 deg (tt)
+pm_common_mode    71.9 deg        71.4 deg (fast_hot)
+================  ==============  ===================
+
+The runs used the former buffer, and the differential loop does not see the tail node.
+
+2.6 RV12, the model against the transistors near 2 Vpp
+-------------------------------------------------------
+
+With the first stage at 160 uA the model read -121.5 dBc at 2.05 Vpp at tt against -107.5 dBc from
+the transistors, because two larger parts cancelled in the model and the transistors kept a part
+that it lacked. Runs with ideal followers placed that part in the OTA, and a sweep of the second
+stages' output current with their gates held found an output conductance that rises by about
+10 % over the output swing. With that current and gm2 against the output level taken from a block
+run, the model reads -107.40 dBc (0.13 dB), and -103.65 dBc against -103.86 dBc at 1.3 Vpp, in the
+``model`` bench of ``signoff run signoff/elbamp.toml`` on commit 447e1de (channel model
+description and failure note 21).

@@ -76,7 +76,7 @@ The table gives each row of the specification and of the project with its limit,
 and the worst figure over the five corners (tt at 3.3 V and 27 C, slow_cold and slow_hot at ss,
 3.0 V, -40 C and 85 C with wcs passives, fast_cold and fast_hot at ff, 3.6 V, -40 C and 85 C
 with bcs passives). Every figure comes from one run of `signoff run signoff/elbamp.toml` on
-commit RUN_COMMIT, in which the core is its extracted layout with capacitance only and the bias,
+commit 447e1de, in which the core is its extracted layout with capacitance only and the bias,
 buffers and network are schematics with estimated wire loads. signoff labels such a row "met on
 the schematic" because not every block is extracted. The offset row, which the specification
 gives on the schematic, is run with the extracted core too. The model rows come from the channel
@@ -98,7 +98,10 @@ model (`doc/model.md`) at tt, with parameters from block runs of the same netlis
 | offset_sigma, 30 fixed seeds | at most 2 mV | 0.42 mV | | tt only |
 | power at 3.3 V, 27 C | at most 15 mW | 9.97 mW | | tt only |
 | hd3_typical (stretch) | at most -72 dBc | -107.5 dBc | | tt only |
-MODEL_TABLE
+| model_agreement, model HD3 against transistors | at most 2 dB | 0.13 dB | | tt only |
+| hd3_model, model's 2^16-sample record | at most -66 dBc | -107.4 dBc | | tt only |
+| dynamic_range over 2 MHz, lower of 27 C and 85 C (stretch, model) | at least 70 dB | 72.3 dB | | tt only |
+| model_noise, model against .noise (project) | at most 0.5 dB | 0.05 dB | | tt only |
 | hd3_band, 1 MHz, 2 Vpp, 50 mV offset (project) | at most -66 dBc | -76.2 dBc | -71.1 dBc | fast_hot |
 | hd3_band_edge, 2 MHz (project, stretch) | at most -66 dBc | -51.6 dBc | -48.5 dBc | slow_hot |
 | gm_buffer, 10 pF and 50 pF (project) | at least 10 dB | 16.4 dB | 14.3 dB | slow_cold, 10 pF |
@@ -107,7 +110,8 @@ MODEL_TABLE
 Each start of the startup bench is counted from the moment its last stimulus (supply or ibias) is
 complete. The stb benches judge every unity crossing of each return ratio and print the gain
 margin as well. The hd3 benches print HD2 to HD5 and the THD with HD3. The 2 MHz stretch row is
-missed at every corner (section 4.2 of the datasheet). FAULT_LINE
+missed at every corner (section 4.2 of the datasheet). The same run catches the compensation
+fault through pm_buffer, and the two distortion faults are listed misses (section 7).
 
 The earlier circuits' HD3 against amplitude, HD3 at 3.0 V with and without the input offset, the
 buffer's cascode margins and the crossings of the specification's ranges, and the present

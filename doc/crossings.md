@@ -2,7 +2,7 @@
 
 Sections 1 to 5 were run outside CI on circuits and benches equal to those of commit 137a803, in
 which the buffer's MPC is 4/2 um (section 1) and the OTA's tail is 80 uA. Sections 6 and 7 were
-run on the present circuits (commit CROSS_COMMIT): the OTA's tail at 160 uA, and the buffer with
+run on the present circuits (commit fbf8250): the OTA's tail at 160 uA, and the buffer with
 its summing circuit and class-AB control five times wider, Rz 8.5 um and Cc 40 x 40 um. In every
 channel bench the core (elbamp_ota and elbamp_cmfb) is its extracted layout with capacitance only,
 and the bias, network and buffer cells are schematics with estimated wire loads. The buffer_op
@@ -307,15 +307,27 @@ The ibias crossings are given below in the same way.
 
 | Corner | ibias | pm_differential | pm_common_mode | pm_buffer | Buffer gain margin | HD3 at 1 MHz |
 |---|---|---|---|---|---|---|
-IBIAS_ROWS
+| tt | 8 uA | 66.1 deg | 74.8 deg | 58.0 deg | 17.9 dB | **-65.85 dBc** |
+| tt | 12 uA | 69.4 deg | 78.5 deg | 60.4 deg | 15.1 dB | -89.8 dBc |
+| slow_cold | 8 uA | 70.1 deg | 78.6 deg | 61.4 deg | 16.0 dB | -79.8 dBc |
+| slow_cold | 12 uA | 73.9 deg | 81.4 deg | 64.8 deg | 12.9 dB | -80.7 dBc |
+| slow_hot | 8 uA | 66.8 deg | 75.8 deg | 60.6 deg | 19.1 dB | **-65.40 dBc** |
+| slow_hot | 12 uA | 70.6 deg | 79.2 deg | 63.1 deg | 16.2 dB | -75.5 dBc |
+| fast_cold | 8 uA | 65.0 deg | 72.4 deg | 53.6 deg | 15.8 dB | -78.4 dBc |
+| fast_cold | 12 uA | 68.3 deg | 77.2 deg | 56.0 deg | 13.0 dB | -92.7 dBc |
+| fast_hot | 8 uA | 62.0 deg | 68.4 deg | 53.7 deg | 19.1 dB | -68.5 dBc |
+| fast_hot | 12 uA | 64.8 deg | 73.5 deg | 55.1 deg | 16.4 dB | -73.7 dBc |
 
-Two cases failed. HD3 at 1 MHz at ff, 3.6 V, 85 C with wcs passives is -65.98 dBc, 0.02 dB past
-the -66 dBc of the hd3_band row (HD2 -76.0 dBc, HD4 -72.2 dBc, THD -64.6 dBc). It is 5 dB worse
+Two kinds of case failed. HD3 at 1 MHz at ff, 3.6 V, 85 C with wcs passives is -65.98 dBc, 0.02 dB
+past the -66 dBc of the hd3_band row (HD2 -76.0 dBc, HD4 -72.2 dBc, THD -64.6 dBc). It is 5 dB worse
 than at fast_hot with bcs passives (-71.1 dBc), where ideal followers in place of the buffers give
 -92.5 dBc, so the buffers set it: each buffer follows with an error of its Miller current over an
 input gm that moves by up to 7.8 % along the swing, and at 1 MHz that error is large enough to
-reach the limit once the wcs capacitors slow both the buffer and the outer loop. The case is not
-mended and stands open in `signoff/pending`. The second failure was the bench's: at slow_cold with
+reach the limit once the wcs capacitors slow both the buffer and the outer loop (an inference
+from those runs, not traced further). With ibias at 8 uA it misses at tt (-65.85 dBc) and at
+slow_hot (-65.40 dBc, with HD4 at -58.7 dBc), while 12 uA gives -89.8 dBc and -75.5 dBc there, so
+HD3 at 1 MHz moves by about 12 dB for 20 % of bias current near the typical corner. That cause was
+not traced. None of the three cases is mended, and they stand open in `signoff/pending`. The second failure was the bench's: at slow_cold with
 the mixer 0.3 V above vdd/2 and 10 pF, the operating point of `stb_differential` and
 `stb_common_mode` failed through every gmin and source step (failure note 20). The three loop
 decks now set a 1 TOhm shunt, and the cm_shift rows above come from their rerun into

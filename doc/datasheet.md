@@ -65,7 +65,7 @@ of section 8 add the passives crossed against the transistors.
 ### 4.1 Rows of the specification
 
 The table gives every row of the specification at the five corners. The transistor figures come
-from `signoff run signoff/elbamp.toml` on commit RUN_COMMIT, in which the core is its extracted
+from `signoff run signoff/elbamp.toml` on commit 447e1de, in which the core is its extracted
 layout with capacitance only and the bias block, buffers and network are schematics with
 estimated wire loads (the column "Netlist" calls this "extracted core"). The model rows come from
 the `model` bench of the same run, at tt only, where the specification compares the model with the
@@ -86,7 +86,10 @@ worst of three starts counted from the last stimulus.
 | Input offset sigma, 30 samples, untrimmed | at most 2 mV | 0.42 mV | | | | | extracted core |
 | Power at 3.3 V, 27 C | at most 15 mW | 9.97 mW | | | | | extracted core |
 | HD3 at tt (stretch) | at most -72 dBc | -107.5 dBc | | | | | extracted core |
-MODEL_ROWS
+| HD3 from the model's long record | at most -66 dBc | -107.4 dBc | | | | | model |
+| Model against transistors, HD3 | at most 2 dB | 0.13 dB | | | | | model |
+| Dynamic range over 2 MHz, 2 Vpp, the lower of 27 C and 85 C (stretch) | at least 70 dB | 72.3 dB | | | | | model |
+| Model input noise against .noise (project row) | at most 0.5 dB | 0.05 dB | | | | | model |
 
 The specification gives the offset row on the schematic. The channel's configuration simulates
 every row with the drawn core, so the offset figure is that of the extracted core, with the
@@ -94,7 +97,11 @@ mismatch of every device of the channel drawn from the kit's statistical models 
 The power is 1.38 mW above the 8.59 mW of the first signed-off channel, because the OTA's tail
 was doubled to 160 uA for HD3 at 1 MHz (0.3 mW) and the buffers' summing circuit and class-AB
 control were made five times wider for slew near the ends of the swing (1.1 mW, 1.16 mA a buffer
-at tt against 1.00 mA). FAULT_TEXT
+at tt against 1.00 mA). The same run catches the compensation fault (a buffer Miller capacitor
+returned to vss) through pm_buffer, and `signoff/elbamp_core.toml` catches crossed drains in the
+core's layout through LVS. The two distortion faults aimed at hd3_model, the bias block's mirror
+to the core entered at a tenth of its width and its reference diode entered at ten times its
+width, are no longer caught and are listed misses (section 6).
 
 ### 4.2 Band edge and margins
 
@@ -175,12 +182,12 @@ each against the transistor run of the same netlists.
 
 | Figure | Model | Transistors | Difference |
 |---|---|---|---|
-| HD3 at the hd3 row's condition (2.05 Vpp, 200 kHz) | M_HD3 dBc | T_HD3 dBc | M_ERR dB |
-| HD3 at 1.3 Vpp, 200 kHz | M_HD3B dBc | T_HD3B dBc | M_ERRB dB |
-| One buffer alone on 50 pF at 200 kHz, HD3 | M_BUF dBc | T_BUF dBc | M_ERRC dB |
-| Input noise, 10 kHz to 2 MHz, mixer source in place, 27 C | M_NOISE uVrms | T_NOISE uVrms | M_ERRN dB |
+| HD3 at the hd3 row's condition (2.05 Vpp, 200 kHz) | -107.40 dBc | -107.54 dBc | 0.13 dB |
+| HD3 at 1.3 Vpp, 200 kHz | -103.65 dBc | -103.86 dBc | 0.21 dB |
+| One buffer alone on 50 pF at 200 kHz, HD3 | -87.06 dBc | -87.46 dBc | 0.41 dB |
+| Input noise, 10 kHz to 2 MHz, mixer source in place, 27 C | 15.23 uVrms | 15.33 uVrms | 0.05 dB |
 
-The dynamic range over 2 MHz referred to 2 Vpp is M_DR27 dB at 27 C and M_DR85 dB at 85 C, the
+The dynamic range over 2 MHz referred to 2 Vpp is 73.2 dB at 27 C and 72.3 dB at 85 C, the
 noise row's temperature, where the model takes its noise densities from the same block runs
 repeated at 85 C and keeps the distortion of the corner's runs. The stretch row judges the lower
 figure. The noise figures are taken with the mixer's 1 kOhm source in place and its own 4kTR
@@ -205,7 +212,10 @@ as a common-centroid array with dummies, and the first-stage loads are interdigi
 The shortest bench of each block was run at the crossings that the specification's ranges allow
 (supply against temperature and process, passives crossed against transistors, the mixer's
 common mode moved by 0.3 V, and ibias at 8 uA and 12 uA). On the present circuits the three loop
-benches and HD3 at 1 MHz were run there again, and every figure met its row. CROSSING_TEXT
+benches and HD3 at 1 MHz were run there again. The loop benches met their rows at every
+crossing, with at least 52.4 deg of buffer phase margin and 12.4 dB of buffer gain margin. HD3 at
+1 MHz misses -66 dBc at three crossings: -65.40 dBc at slow_hot with 8 uA, -65.85 dBc at tt with
+8 uA, and -65.98 dBc at ff, 3.6 V, 85 C with wcs passives. These stand open.
 `doc/crossings.md` records every run, with the earlier circuits' runs of the other benches.
 
 ## 9 Layout
@@ -236,6 +246,8 @@ these:
 ## 11 Open items
 
 The bias block, the buffers and the feedback network are not drawn, so their wiring is an
-estimate, and the buffer loop's margins on a drawn buffer are not known yet. OPEN_TEXT The model
+estimate, and the buffer loop's margins on a drawn buffer are not known yet. HD3 at 1 MHz misses
+its limit at three crossings (section 8), the 2 MHz stretch row is missed at every corner, and the
+two distortion faults aimed at hd3_model are not caught (section 6). The model
 holds the outputs' common mode fixed and does not follow the buffer's class-AB bias or its
 ringing, as stated in `doc/model.md`.
