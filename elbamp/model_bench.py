@@ -279,10 +279,11 @@ def network_parameters(runner, vcm_in, vcm_out, kelvin):
     r1_curve = Curve.fit("network R1 current", r1[:, 0], r1[:, 1], DEGREE["r1"])
     r2_curve = Curve.fit("network R2 current", r2[:, 0] + vcm_out - vcm_in, r2[:, 1],
                          DEGREE["r2"])
+    resistance = source_resistance(runner)
     return {"r1": r1_curve.to_dict(), "r2": r2_curve.to_dict(),
             "c2": capacitors["c2"], "c_sum": capacitors["csum"],
-            "r_source": source_resistance(runner), "c_pin": capacitors["cpin"],
-            **network_noise(runner, kelvin)}
+            "r_source": resistance, "c_pin": capacitors["cpin"],
+            **network_noise(runner, kelvin, resistance)}
 
 
 def source_resistance(runner):
@@ -293,13 +294,13 @@ def source_resistance(runner):
     return 1.0 / slope
 
 
-def network_noise(runner, kelvin):
-    """Noise currents of R1 and R2, and the mixer source's 4kTR at its own R."""
+def network_noise(runner, kelvin, resistance):
+    """Noise currents of R1 and R2, and the mixer source's 4kTR."""
     densities = {}
     for name in ("r1_noise", "r2_noise"):
         frequency, density = spectrum(runner.path(f"network_{name}.raw"), name)
         densities[name] = Density(name, frequency, density).to_dict()
-    level = model.thermal_noise(source_resistance(runner), kelvin)
+    level = model.thermal_noise(resistance, kelvin)
     densities["source_noise"] = Density("source noise", frequency,
                                         np.full(frequency.size, level)).to_dict()
     return densities
@@ -363,7 +364,7 @@ def noise_parameters(runner, kelvin):
     runner.deck("network")
     runner.deck("buffer_output")
     return {"core": {"noise": ota_noise(runner)},
-            "network": network_noise(runner, kelvin),
+            "network": network_noise(runner, kelvin, source_resistance(runner)),
             "buffer": {"noise": buffer_noise(runner)}}
 
 
