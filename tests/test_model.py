@@ -132,11 +132,21 @@ def test_output_bend_is_the_curve_beyond_its_tangent():
     assert core.output_bend(0.0) == pytest.approx((0.0, 0.0), abs=1e-15)
 
 
-def output_h3(tmp_path, cubic):
+def channel_with(tmp_path, **core):
+    """The linear channel with gm2 1 mS, g_o 10 uS and the given core entries."""
     parameters = linear_parameters()
-    parameters["core"].update({"gm2": 1e-3, "g_out": 1e-5,
-                               "output": cubic_output(1e-5, cubic)})
-    channel = model.load(write(tmp_path, parameters))
+    parameters["core"].update({"gm2": 1e-3, "g_out": 1e-5, **core})
+    return model.load(write(tmp_path, parameters))
+
+
+def dc_point(tmp_path, **core):
+    channel = channel_with(tmp_path, **core)
+    channel.prepare(model.Stimulus(10e3, 7, 10, 3), 50e-3, 0.0)
+    return model.operating_point(channel, channel.guess())
+
+
+def output_h3(tmp_path, cubic):
+    channel = channel_with(tmp_path, output=cubic_output(1e-5, cubic))
     stimulus = model.Stimulus(10e3, 7, 10, 3)
     record = channel.record(stimulus, 50e-3, 50e-3)
     return model.measure.harmonics(record, stimulus.periods, (3,))[3]
@@ -150,14 +160,8 @@ def test_output_bend_scales_and_turns_with_its_cubic(tmp_path):
 
 def test_output_bend_is_drawn_from_the_output(tmp_path):
     # at DC nothing else loads o, so gm2 a + g_o o + k o^3 = 0
-    levels = {}
-    for cubic in (0.0, 4e-6):
-        parameters = linear_parameters()
-        parameters["core"].update({"gm2": 1e-3, "g_out": 1e-5,
-                                   "output": cubic_output(1e-5, cubic)})
-        channel = model.load(write(tmp_path, parameters))
-        channel.prepare(model.Stimulus(10e3, 7, 10, 3), 50e-3, 0.0)
-        levels[cubic] = model.operating_point(channel, channel.guess())
+    levels = {cubic: dc_point(tmp_path, output=cubic_output(1e-5, cubic))
+              for cubic in (0.0, 4e-6)}
     level = levels[4e-6][model.NODE_O]
     shift = levels[4e-6][model.NODE_A] - levels[0.0][model.NODE_A]
     assert level == pytest.approx(0.25, rel=0.01)
@@ -179,14 +183,8 @@ def test_gm2_follows_the_held_curve_at_its_own_scale():
 
 def test_gm2_against_o_sets_the_dc_gate_drive(tmp_path):
     # at DC gm2(o) a + g_o o = 0, so a scales as 1 / gm2(o)
-    levels = {}
-    for slope in (0.0, -0.2):
-        parameters = linear_parameters()
-        parameters["core"].update({"gm2": 1e-3, "g_out": 1e-5,
-                                   "transconductance": sloped(2e-3, slope)})
-        channel = model.load(write(tmp_path, parameters))
-        channel.prepare(model.Stimulus(10e3, 7, 10, 3), 50e-3, 0.0)
-        levels[slope] = model.operating_point(channel, channel.guess())
+    levels = {slope: dc_point(tmp_path, transconductance=sloped(2e-3, slope))
+              for slope in (0.0, -0.2)}
     level = levels[-0.2][model.NODE_O]
     ratio = levels[-0.2][model.NODE_A] / levels[0.0][model.NODE_A]
     assert ratio == pytest.approx(1 / (1 - 0.2 * level), rel=1e-3)
