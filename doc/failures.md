@@ -210,3 +210,19 @@ The three-node fit of the OTA half circuit gives a gm2 of 3.02 mS where the held
 1.45 mS, because the fit sets the internal node at another scale while the product of gm2 and
 that node's voltage still matches. The model therefore takes only the ratio gm2(o) / gm2(0) from
 the block run and never its absolute value.
+
+## 23 Buffer output stage lost its rest current
+
+The first widening of the buffer scaled the whole summing circuit by five, the top and bottom
+mirrors included, so the floating current source ran at about 120 uA, off the current density of
+the class-AB bias stack. The class-AB control then sat at a higher Vsg and the output stage rested
+at 719 uA instead of 854 uA (tt, schematic). The mirrors MP5, MP6, MN5 and MN6 are now nine units
+of the stack's own devices, sized for the floating current plus the pair's share, and the output
+rests at 881 uA.
+
+## 24 Band-edge HD3 below the least swing
+
+A first HD3 run at 2 MHz with the source of the 200 kHz bench gave less than 2.0 Vpp at the slow
+corners, because the closed-loop gain falls towards the band edge, and the hd3 post refused the
+run. `benches/hd3_band.sp` therefore reads the output swing in a first run of one period and
+scales the source to 2.05 Vpp before the record is made.
