@@ -169,11 +169,15 @@ clean:
 # Datasheet curves, outside CI
 # ---------------------------------------------------------------------------
 
-.PHONY: plots
+.PHONY: plots imd
 
 PLOTS     = build/plots
 MODEL     = $(PLOTS)/model
 DATASHEET = $(RUN) signoff sim review/datasheet.toml -j $(JOBS)
+
+# two-tone intermodulation at tt, recorded in the datasheet
+imd: netlists venv layout
+	$(DATASHEET) imd --corner tt --out build/imd
 
 # HD3 against amplitude and against frequency is read from the runs of make
 # hd3-sweep and make hd3-frequency, which this target does not repeat. The

@@ -31,10 +31,11 @@ Cn    outn  0     50p
 * the output swing over one period after 2 us and the source is scaled to
 * 2.05 Vpp before the record is made. The record holds 20 us after 4 us of
 * settling at 1 ns a sample, a whole number of periods of every multiple of
-* 50 kHz.
+* 50 kHz. Each buffer's error, its input minus its output, is written beside
+* it.
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
 .control
-save v(outp) v(outn) v(inp) v(inn)
+save v(outp) v(outn) v(inp) v(inn) v(xdut.oap) v(xdut.oan)
 let level_stop = 2u + 1 / @vsp[sin][2]
 tran 1n $&level_stop 2u 1n
 let vout = v(outp) - v(outn)
@@ -47,7 +48,10 @@ reset
 tran 1n 24u 4u 1n
 let vout = v(outp) - v(outn)
 let vin  = v(inp) - v(inn)
-linearize vout vin
+let errp = v(xdut.oap) - v(outp)
+let errn = v(xdut.oan) - v(outn)
+linearize vout vin errp errn outp outn
 write hd3.raw vout vin
+write buffer.raw errp errn outp outn
 .endc
 .end

@@ -149,6 +149,62 @@ def bench_hd3(args, folder, note):
         raise MeasureError(
             f"output swing {figures['out_vpp']:.4f} Vpp is below {args.min_vpp} Vpp")
     check_offset(figures["pin_offset_mv"], args.offset_mv)
+    if args.buffer_error:
+        figures.update(buffer_error(folder / "buffer.raw", step, samples, periods))
+    return figures
+
+
+def buffer_error(path, step, samples, periods):
+    """Worst buffer's error (input minus output) and its third harmonic.
+
+    The third harmonic is given against the fundamental of the same buffer's
+    output, so it reads on the scale of the channel's HD3.
+    """
+    sides = (("errp", "outp"), ("errn", "outn"))
+    data, error_step = read_transient(path, tuple(name for side in sides for name in side))
+    if not math.isclose(error_step, step, rel_tol=1e-9) or data["time"].size < samples:
+        raise MeasureError(f"{path.name} does not hold the record of hd3.raw")
+
+    error_mv, error_h3_dbc = [], []
+    for error_name, output_name in sides:
+        error = measure.harmonics(data[error_name][:samples], periods, (1, 3))
+        output = measure.harmonics(data[output_name][:samples], periods, (1,))
+        if abs(output[1]) == 0.0:
+            raise MeasureError(f"{path.name}: {output_name} carries no tone")
+        error_mv.append(1e3 * abs(error[1]))
+        error_h3_dbc.append(measure.decibels(abs(error[3]) / abs(output[1])))
+    return {"buffer_error_mv": max(error_mv), "buffer_error_h3_dbc": max(error_h3_dbc)}
+
+
+def bench_imd(args, folder, note):
+    """Third-order intermodulation of two tones against the weaker tone."""
+    low, high = sorted(args.tones)
+    if low == high:
+        raise MeasureError("the two tones are equal")
+    spacing = math.gcd(round(low), round(high))
+    if abs(low - round(low)) > 1e-6 or abs(high - round(high)) > 1e-6:
+        raise MeasureError("tones must be whole numbers of hertz")
+
+    data, step = read_transient(folder / "imd.raw", ("vout", "vin"))
+    samples, periods = measure.coherent_samples(step, data["time"].size, spacing)
+    orders = {name: round(frequency / spacing) for name, frequency in (
+        ("low", low), ("high", high),
+        ("below", 2 * low - high), ("above", 2 * high - low))}
+    if orders["below"] < 1:
+        raise MeasureError("the lower product 2 f1 - f2 lies at or below 0 Hz")
+    amplitude = measure.harmonics(data["vout"][:samples], periods, orders.values())
+
+    tone = min(abs(amplitude[orders["low"]]), abs(amplitude[orders["high"]]))
+    product = max(abs(amplitude[orders["below"]]), abs(amplitude[orders["above"]]))
+    figures = {
+        "imd3_dbc":      measure.decibels(product / tone),
+        "tone_vpp":      2.0 * tone,
+        "pin_offset_mv": 1e3 * float(np.mean(data["vin"][:samples])),
+    }
+    if figures["tone_vpp"] < args.min_vpp:
+        raise MeasureError(
+            f"weaker tone {figures['tone_vpp']:.4f} Vpp is below {args.min_vpp} Vpp")
+    check_offset(figures["pin_offset_mv"])
     return figures
 
 
@@ -354,6 +410,7 @@ BENCHES = {
     "tran":    bench_tran,
     "ac":      bench_ac,
     "hd3":     bench_hd3,
+    "imd":     bench_imd,
     "stb":     bench_stb,
     "startup": bench_startup,
     "step":    bench_step,
@@ -417,6 +474,15 @@ def build_parser():
                      default=(OFFSET_MIN_MV + OFFSET_MAX_MV) / 2.0,
                      help="expected pin offset, held to the same window width "
                           f"(mV, default {(OFFSET_MIN_MV + OFFSET_MAX_MV) / 2.0:g})")
+    hd3.add_argument("--buffer-error", action="store_true",
+                     help="also read buffer.raw (errp, errn, outp, outn) and print "
+                          "the worst buffer's error and its third harmonic")
+
+    imd = benches.add_parser("imd", parents=[common], help="two-tone intermodulation")
+    imd.add_argument("--tones", type=positive, nargs=2, required=True, metavar="HZ",
+                     help="the two tones (Hz), whole numbers of hertz")
+    imd.add_argument("--min-vpp", type=positive, required=True,
+                     help="least swing of the weaker tone (Vpp)")
 
     benches.add_parser("stb", parents=[common], help="worst phase and gain margins")
 
