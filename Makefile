@@ -90,7 +90,7 @@ PASSIVES   = fast_hot_wcs,fast_cold_wcs,slow_hot_bcs,slow_cold_bcs
 HD3_VPEAK  = 6.68m,16.7m,26.7m,33.4m,43.4m,53.5m,68.5m,80.2m,90.2m,100.2m
 BLOCKS     = tran stb_differential stb_common_mode stb_buffer buffer_gm hd3_band
 WITH_MIXER = tran stb_differential stb_common_mode stb_buffer hd3_band
-BAND       = stb_differential stb_common_mode stb_buffer hd3_band
+BAND       = stb_differential stb_common_mode stb_buffer hd3_band cm_error
 HD3_TONES  = 100k,200k,500k,1Meg,1.5Meg,2Meg
 
 # HD3 against amplitude at the channel and OTA outputs, the buffer gm that
@@ -117,7 +117,7 @@ define crossing
 	    options="$(2)"; \
 	    case $$bench in \
 	        stb_*)    options="$$options --at cload=10p$(comma)50p";; \
-	        hd3_band) options="$$options --at fsig=1Meg";; \
+	        hd3_band) options="$$options --at fsig=1Meg$(comma)2Meg";; \
 	    esac; \
 	    echo "crossing $(1): signoff sim review/crossings.toml $$bench $$options"; \
 	    $(REVIEW) $$bench $$options --out build/crossings/$(1)/$$bench \
@@ -149,8 +149,9 @@ crossings: netlists venv layout
 	$(call crossing,late_ibias_1ms,--corner fast_cold --at ramp=1m,startup_slow_ramp)
 	@if [ -s build/crossings/failed ]; then echo "failed runs:"; cat build/crossings/failed; exit 1; fi
 
-# The loops and the 1 MHz tone alone at every crossing, for a change that
-# moves only the band edge and the compensation.
+# The loops, the 1 MHz and 2 MHz tones and the output common mode alone at
+# every crossing, for a change that moves only the band edge, the
+# compensation and the CMFB.
 crossings-band: netlists venv layout
 	@mkdir -p build/crossings
 	@rm -f build/crossings/failed
@@ -175,9 +176,11 @@ PLOTS     = build/plots
 MODEL     = $(PLOTS)/model
 DATASHEET = $(RUN) signoff sim review/datasheet.toml -j $(JOBS)
 
-# two-tone intermodulation at tt, recorded in the datasheet
+# two-tone intermodulation and the power of each block at tt, recorded in
+# the datasheet
 imd: netlists venv layout
 	$(DATASHEET) imd --corner tt --out build/imd
+	$(DATASHEET) power_blocks --corner tt --out build/power_blocks
 
 # HD3 against amplitude and against frequency is read from the runs of make
 # hd3-sweep and make hd3-frequency, which this target does not repeat. The
