@@ -170,7 +170,7 @@ clean:
 # Datasheet curves, outside CI
 # ---------------------------------------------------------------------------
 
-.PHONY: plots imd
+.PHONY: plots datasheet-tt
 
 PLOTS     = build/plots
 MODEL     = $(PLOTS)/model
@@ -178,7 +178,7 @@ DATASHEET = $(RUN) signoff sim review/datasheet.toml -j $(JOBS)
 
 # two-tone intermodulation and the power of each block at tt, recorded in
 # the datasheet
-imd: netlists venv layout
+datasheet-tt: netlists venv layout
 	$(DATASHEET) imd --corner tt --out build/imd
 	$(DATASHEET) power_blocks --corner tt --out build/power_blocks
 
