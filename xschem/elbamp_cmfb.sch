@@ -72,17 +72,19 @@ C {devices/lab_pin.sym} 1220 300 0 0 {name=l28 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1260 270 0 1 {name=l29 sig_type=std_logic lab=sourcer}
 C {devices/lab_pin.sym} 1260 300 0 1 {name=l30 sig_type=std_logic lab=sourcer}
 T {as MPsense} 1200 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 300 0 0 {name=MNsense l=4u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 300 0 0 {name=MNsense l=4u w=26.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 270 0 1 {name=l31 sig_type=std_logic lab=vcmn}
 C {devices/lab_pin.sym} 1540 300 0 0 {name=l32 sig_type=std_logic lab=vcmn}
 C {devices/lab_pin.sym} 1580 330 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 300 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {diode, 2 uA a finger, mirrored
-1:2.4 into each OTA load,
-so a high vcm lowers the load} 1520 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1880 300 0 0 {name=MNref l=4u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {diode, mirrored 1:1.51 into each OTA load
+(26.5 um against 40 um), so that at balance it
+steers the tail less the fixed load, which
+MPfix runs 2 % high at its larger VDS.
+A high vcm lowers the load} 1520 350 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1880 300 0 0 {name=MNref l=4u w=26.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1900 270 0 1 {name=l35 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1860 300 0 0 {name=l36 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1900 330 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1900 300 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {matches the drain of MPsense} 1840 350 0 0 0.18 0.18 {}
+T {as MNsense, matches the drain of MPsense} 1840 350 0 0 0.18 0.18 {}

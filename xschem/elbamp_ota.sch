@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 1620 330 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {CMFB load 16 uA, 20 % of the side:
 at 24 uA the CM loop crossed at 3.4 MHz
-with 51 deg at fast_hot, at 16 uA 2.4 MHz} 1560 350 0 0 0.18 0.18 {}
+with 51 deg at fast_hot, at 16 uA 3.0 MHz} 1560 350 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1920 300 0 0 {name=MNcmn l=4u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 270 0 1 {name=l37 sig_type=std_logic lab=drvn}
 C {devices/lab_pin.sym} 1900 300 0 0 {name=l38 sig_type=std_logic lab=vcmn}
@@ -116,21 +116,23 @@ C {devices/lab_pin.sym} 940 600 0 0 {name=l54 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 980 570 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 600 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {as MP2p} 920 650 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1280 600 0 0 {name=RZp w=2e-6 l=7.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 600 0 0 {name=RZp w=2e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 570 0 0 {name=l57 sig_type=std_logic lab=drvp}
 C {devices/lab_pin.sym} 1280 630 0 0 {name=l58 sig_type=std_logic lab=zerop}
-T {1 kOhm, near 1/gm of MN2p,
-moves the RHP zero out} 1240 650 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CCp model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
+T {2 kOhm, above 1/gm of MN2p (0.7 kOhm),
+puts a LHP zero near 60 MHz that restores
+the phase lost to the smaller CCp} 1240 650 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CCp model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l59 sig_type=std_logic lab=zerop}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l60 sig_type=std_logic lab=outp}
-T {2.5 pF, loop crossover
-near 7.5 MHz at tt} 1560 650 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=RZn w=2e-6 l=7.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2.05 pF, down from 2.5 pF, so the
+loop gain at 2 MHz gives HD3 margin
+at slow_hot, crossover 9 MHz at fast_hot} 1560 650 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=RZn w=2e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 570 0 0 {name=l61 sig_type=std_logic lab=drvn}
 C {devices/lab_pin.sym} 1800 630 0 0 {name=l62 sig_type=std_logic lab=zeron}
 T {as RZp} 1760 650 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CCn model=cap_cmim w=41e-6 l=41e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CCn model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 570 0 0 {name=l63 sig_type=std_logic lab=zeron}
 C {devices/lab_pin.sym} 2000 630 0 0 {name=l64 sig_type=std_logic lab=outn}
 T {as CCp} 1960 650 0 0 0.18 0.18 {}
