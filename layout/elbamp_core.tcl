@@ -306,9 +306,9 @@ set raw 0
 # ---------------------------------------------------------------------------
 
 mos MN2p    sg13_hv_nmos -52 3 10   1 8
-mos MNsense sg13_hv_nmos -19 3 12.5 4 2
-mos MNfix   sg13_hv_nmos   0 3 12.5 4 2
-mos MNref   sg13_hv_nmos  19 3 12.5 4 2
+mos MNsense sg13_hv_nmos -19 3 13.25 4 2
+mos MNfix   sg13_hv_nmos   0 3 12.5  4 2
+mos MNref   sg13_hv_nmos  19 3 13.25 4 2
 mos MN2n    sg13_hv_nmos  52 3 10   1 8
 foreach name {MN2p MNsense MNfix MNref MN2n} {
     drop $name d {*}$upper
@@ -320,9 +320,10 @@ rect m3 -66.5  3.6 -46.2  6.6
 rect m3 -58.0  7.9 -38.5  9.9
 rect m3  46.2  3.6  66.5  6.6
 rect m3  38.5  7.9  58.0  9.9
-foreach x {-19 0 19} {
+# the wider MNsense and MNref put their gate vias up to 10.0 um
+foreach {x top} {-19 10.3 0 9.9 19 10.3} {
     rect m3 [expr {$x - 4.8}] 3.6 [expr {$x + 4.8}] 6.6
-    rect m3 [expr {$x - 4.8}] 7.9 [expr {$x + 4.8}] 9.9
+    rect m3 [expr {$x - 4.8}] 7.9 [expr {$x + 4.8}] $top
 }
 rect m3 -58.0 -0.6 58.0 2.4
 
@@ -365,10 +366,10 @@ foreach {y l left right} $bank {
 # ---------------------------------------------------------------------------
 
 foreach side {-1 1} {
-    set cc [kitcell cap_cmim w 41 l 41]
-    getcell $cc child 0 0 parent [expr {$side * 90.9}] [Y 80]
-    getcell [kitcell rppd w 2 l 7.47 bar 0 guard 0] child 0 0 \
-        parent [expr {$side * 90}] [Y 31]
+    set cc [kitcell cap_cmim w 37 l 37]
+    getcell $cc child 0 0 parent [expr {$side * 88.9}] [Y 78]
+    getcell [kitcell rppd w 2 l 15 bar 0 guard 0] child 0 0 \
+        parent [expr {$side * 90}] [Y 34.765]
     getcell [kitcell cap_cmim w 12 l 12] child 0 0 \
         parent [expr {$side * 75}] [Y -15]
 }
@@ -446,11 +447,11 @@ v3 36.5 42.4 45.1
 # zerop and zeron, up to the top plates on TopMetal1
 foreach side {-1 1} {
     set x [expr {$side * 90}]
-    head $x 34.975
+    head $x 42.505
     foreach {layer half} {m3 0.8 via3 0.5 m4 0.8 via4 0.5 m5 1.0 via5 0.6} {
-        square $layer $x 35.3 $half
+        square $layer $x 42.83 $half
     }
-    rect m6 [expr {$x - 1.2}] 33.8 [expr {$x + 1.2}] 62.0
+    rect m6 [expr {$x - 1.2}] 41.33 [expr {$x + 1.2}] 62.0
 }
 
 # sources, sourcer and the well ties of the error pair
