@@ -45,7 +45,7 @@ this order.
 ## 3 Layout
 
 The OTA and CMFB core, `elbamp_core`, is drawn in Magic by `layout/elbamp_core.tcl` from the
-kit's device generators, and is 224 um by 167.2 um (37453 um2). The bias cell, the buffers and the
+kit's device generators, and is 216 um by 167.2 um (36115 um2). The bias cell, the buffers and the
 feedback network are not drawn yet and are simulated as schematics with estimated wire loads, and
 the routes between the blocks carry estimated loads in `spice/elbamp.spice`.
 
@@ -63,10 +63,10 @@ the top of the cell.
 | First-stage loads | twenty units in two rows, the second row the first with p and n swapped, so that the fixed and steered loads of both sides share one centroid |
 | Second-stage NMOS | MN2p on the left and MN2n on the right, the MNsense, MNfix and MNref diodes between them |
 | Resistor bank | ten straight rppd rows with `bar 0`: RSp and RSn in adjacent rows, RRtop, RRbot and RDeg |
-| Sides | CCp and CCn (41 um by 41 um) with RZp and RZn below them, and CSp and CSn beside the bank |
+| Sides | CCp and CCn (37 um by 37 um) with RZp and RZn below them, and CSp and CSn beside the bank |
 
-In `signoff run signoff/elbamp_core.toml` on commit 21f0f46 the core has zero DRC errors, matches
-its schematic in LVS, and extracts 2065 fF of wiring capacitance. The same run holds the core's
+In `signoff run signoff/elbamp_core.toml` on commit fcccc43 the core has zero DRC errors, matches
+its schematic in LVS, and extracts 2063 fF of wiring capacitance. The same run holds the core's
 own row (the transient gain at 100 kHz, bias, buffers and network as schematics) at the five
 corners, with 19.996 dB to 19.997 dB, and ends SIGNOFF PASS with its planted layout fault caught.
 
