@@ -125,9 +125,9 @@ the phase lost to the smaller CCp} 1240 650 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CCp model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l59 sig_type=std_logic lab=zerop}
 C {devices/lab_pin.sym} 1600 630 0 0 {name=l60 sig_type=std_logic lab=outp}
-T {2.05 pF, down from 2.5 pF, so the
-loop gain at 2 MHz gives HD3 margin
-at slow_hot, crossover 9 MHz at fast_hot} 1560 650 0 0 0.18 0.18 {}
+T {2.06 pF, sets the loop gain at 2 MHz
+for HD3 margin at slow_hot, crossover
+9.3 MHz at fast_hot with 50 pF} 1560 650 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1800 600 0 0 {name=RZn w=2e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 570 0 0 {name=l61 sig_type=std_logic lab=drvn}
 C {devices/lab_pin.sym} 1800 630 0 0 {name=l62 sig_type=std_logic lab=zeron}
