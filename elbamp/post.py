@@ -149,7 +149,7 @@ def bench_hd3(args, folder, note):
         raise MeasureError(
             f"output swing {figures['out_vpp']:.4f} Vpp is below {args.min_vpp} Vpp")
     check_offset(figures["pin_offset_mv"], args.offset_mv)
-    if args.buffer_error:
+    if getattr(args, "buffer_error", False):
         figures.update(buffer_error(folder / "buffer.raw", step, samples, periods))
     return figures
 
