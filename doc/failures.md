@@ -226,3 +226,68 @@ A first HD3 run at 2 MHz with the source of the 200 kHz bench gave less than 2.0
 corners, because the closed-loop gain falls towards the band edge, and the hd3 post refused the
 run. `benches/hd3_band.sp` therefore reads the output swing in a first run of one period and
 scales the source to 2.05 Vpp before the record is made.
+
+## 25 Buffer pairs in stronger inversion at the former crossover
+
+The first attempt at the 2 MHz distortion lowered the buffer's Miller capacitance to 1.2 pF and
+narrowed the pairs to 10/1 um (N) and 30/1 um (P), so that each pair ran at a lower gm/Id for the
+same crossover. The error's third harmonic stayed at 1.2 mV to 1.5 mV (single-buffer scratch deck
+at tt), because in stronger inversion gm follows the square root of the tail, the 1:1.4 and 1:2
+moves no longer hold gm, and gm varied from -11 % to +5 % over the swing. HD2 of the error rose
+to 4.4 mV at slow_hot. The pairs were kept near weak inversion and the tails were raised instead
+(note 27).
+
+## 26 Buffer pairs widened twice
+
+Pairs of twice the width, deeper in weak inversion for a flatter gm, left pm_buffer at 47.6 deg at
+fast_hot on 50 pF, from the extra gm and gate capacitance (stb_buffer, schematic buffer). The
+widths were kept at 80/1 um and 240/1 um.
+
+## 27 N switch moved by the cascode bias
+
+Raising the N cascode bias (MNC at 1/8 um) moved the N switch's turn-over as wanted and lowered
+the buffer's harmonic error, but left MN7 and MN8 with 0.07 V of drain-source voltage at fast_hot.
+Each switch now has its own gate bias, vsn from MPS4 into MNW and vsp from MNS3 into MPW, and the
+cascodes keep vcn and vcp.
+
+## 28 Buffer output devices widened for their gm/Id
+
+Output devices 1.5 times wider rested at 1.11 mA instead of the expected 0.86 mA, because the rest
+current did not follow the ratio of MNO to MNA1, and trimming MNA1 back moved the floating source
+off its current density (the mode of note 23). The output devices were kept.
+
+## 29 Buffer bias branches halved with MNB
+
+With MNB halved together with the other bias branches at 5 uA, a 7 mV shift of vbn moved the
+output stage's rest current by 30 uA. MPS1 and MNB stay at 10 uA, and the other branches run at
+5 uA.
+
+## 30 CMFB mirror set the output common mode 36 mV high
+
+With the 50 mV offset the outputs' common mode sat 36.5 mV above vdd/2 at tt (`cm_error`,
+extracted core). The operating point showed the cause. MPfix runs at 2.53 V of drain-source
+voltage against 0.75 V on the MPref diode and carries 2.1 % more, so the fixed loads sink 69.5 uA a
+side and leave 15.7 uA to the steered loads, while the 1:1.6 mirror from MNsense gave 17.0 uA at
+balance. The error amplifier's 16 uS a side, times 1.6, turns that 1.3 uA into about 50 mV. MNsense
+and MNref are now 26.5 um, a 1:1.51 mirror that gives 16.0 uA at balance, and the error is at most
+7.0 mV at the five corners.
+
+## 31 CMFB degeneration lowered
+
+RDeg cut from 155 um to 60 um raised the CMFB's gain and brought the slow_cold case with the mixer
+0.3 V high to 21 mV, but pm_common_mode fell to 50.8 deg at fast_hot on 50 pF (crossover 3.55 MHz),
+because the common-mode loop already turns through 180 deg near 8.7 MHz at the vcmn mirror pole.
+At 116 um it cost 12 deg for 4 mV. RDeg stays at 155 um.
+
+## 32 Smaller OTA Miller capacitor with the former nulling resistor
+
+CCp and CCn cut from 41 um to 37 um square, for loop gain at 2 MHz, with RZp and RZn left at
+1 kOhm, left pm_differential at 58.1 deg at fast_hot on 50 pF. RZp and RZn are now 15 um long
+(about 2 kOhm), which puts the left-half-plane zero near 60 MHz and gives 63.2 deg back.
+
+## 33 Model bench stopped by a new post option
+
+The first model run after the hd3 post gained its buffer-error option stopped with an
+AttributeError, because the model bench calls the post's hd3 function with its own argument set,
+which has no such option. The post now reads the option as off where it is absent, and the model
+bench ran again (`signoff sim signoff/elbamp.toml model --corner tt`).
