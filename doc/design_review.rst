@@ -7,7 +7,8 @@ and hand calculation only, and its findings are DR1 to DR7. The channel as first
 reviewed in the same way, from its netlists, operating points and sign-off raw files at every corner
 and at the crossings, with runs outside CI, and those findings are RV1 to RV8. The channel signed
 off with the core drawn was reviewed once more, with runs outside CI at the band edge, on the buffer
-loop and on the model's noise, and those findings are RV9 to RV16. Each finding is a failing case
+loop and on the model's noise, and those findings are RV9 to RV16. The band-edge landing was
+reviewed with runs at 2 MHz and its internal nodes saved, and those findings are RV17 to RV23. Each finding is a failing case
 that the review could show. The status of the DR findings is from the schematic netlists of commit
 75dddf9 with estimated wire loads, and each RV status that rests on a run names it in section 2.
 
@@ -275,6 +276,57 @@ and its status, are listed in the table below.
        falling, near both ends of the swing)
      - slew met: at least 9.81 V/us (slow_hot, one buffer falling from the upper end). The
        buffer's supply current rises from 1.00 mA to 1.16 mA at tt
+   * - RV17
+     - At 2 MHz, 2.05 Vpp, 50 mV offset and 50 pF the channel read -51.6 dBc at tt and
+       -48.5 dBc at slow_hot. Each buffer's Miller capacitors take 31 uA against input tails
+       of 25 uA, and with ideal followers the OTA alone had 0.2 dB of margin at slow_hot
+     - serious
+     - Buffer tails 1.5 times (37.5 uA) with the pairs near weak inversion, so the in-place
+       crossover rises about 30 %, moves of 1:1.6 on their own switch biases, Rz 9.5 um, output
+       rest current 831 uA. OTA Miller capacitors 37 um with Rz about 2 kOhm
+     - Project rows hd3_band_edge (2 MHz, gating) and thd_band (1 MHz and 2 MHz), every corner
+     - hd3_band_edge met at the five corners, worst -69.9 dBc at tt. thd_band met except 2 MHz
+       at slow_cold, -58.9 dBc, which stands pending with its attempts (section 2.7)
+   * - RV18
+     - The slew row is read from steps and does not see the handover that a 2 MHz sine crosses
+     - minor
+     - The 2 MHz run prints the worst buffer's error and its third harmonic against the output
+     - ``buffer_error_mv`` and ``buffer_error_h3_dbc`` of the hd3_band bench at every corner
+     - Printed, with no row (section 2.7)
+   * - RV19
+     - The outputs' common mode sat 36.5 mV above vdd/2 at tt, up to 60 mV at slow_cold with
+       the mixer 0.3 V high, 86 mV on one mismatch seed
+     - minor
+     - MNsense and MNref 26.5 um, a 1:1.51 mirror that steers what the tail leaves after the
+       fixed loads at balance (failure note 30)
+     - Project row cm_error (at most 20 mV, every corner, final value of a transient)
+     - Met at the five corners without mismatch. With mismatch the error has a sigma near
+       21 mV at tt, set by MPfix and MNfix, which stands open (section 2.7)
+   * - RV20
+     - The note beside MNsense gave a 1:2.4 mirror where the netlist has 1:1.6
+     - minor
+     - Note corrected to the new 1:1.51
+     - Reading of the CMFB schematic
+     - Fixed
+   * - RV21
+     - The model's description quotes a former 1 MHz figure and omits its band-edge miss
+     - minor
+     - The model's buffer from its input stage's large-signal curve, biased as in the channel
+     - Project row model_band, in the later model work
+     - Open
+   * - RV22
+     - A planted case that the model did not catch (class-AB bias slip) was dropped
+     - minor
+     - Kept as a patch with a listed miss
+     - The fault list, in the later model work
+     - Open
+   * - RV23
+     - Operating points at the mixer's common-mode crossing fall back to a transient one
+     - minor
+     - A stated start for each bench that falls back
+     - The crossings record
+     - Open. The three loop benches fall back at their zero-offset point with the mixer 0.3 V
+       high, and three stated starts did not remove it (section 2.7)
 
 2 Runs
 ======
@@ -434,3 +486,63 @@ stages' output current with their gates held found an output conductance that ri
 run, the model reads -107.40 dBc (0.13 dB), and -103.65 dBc against -103.86 dBc at 1.3 Vpp, in the
 ``model`` bench of ``signoff run signoff/elbamp.toml`` on commit 447e1de (channel model
 description and failure note 21).
+
+2.7 RV17 to RV19 and RV23, full power to 2 MHz
+----------------------------------------------
+
+For a pair that must deliver a peak current i against its tail Iss (x = i / Iss), the error at
+its input carries a third harmonic of about e1 x^2 / 12 in weak inversion and e1 x^2 / 32 in
+strong inversion, where e1 = Vpeak f / fu is the error's fundamental and fu the buffer's
+crossover in place. With both pairs on, x = (gm/Id) (dV/dt) / (4 pi fu), so Cc and the tails drop
+out and only gm/Id and fu remain. The former buffer (gm/Id near 20, fu near 16.5 MHz) gives
+x = 0.62 and about 2.0 mV of third harmonic, against 1.9 mV to 2.8 mV read in a scratch deck of
+one buffer. A lower gm/Id in stronger inversion makes gm follow the square root of the tail and
+bends gm at the handover (failure note 25), so the pairs were kept near weak inversion and the
+tails raised 1.5 times to 37.5 uA: the input gm rises from 535 uS to 708 uS, fu by about 30 %, e1
+falls to 47 mV and x to 0.43. The output stage rests at 831 uA instead of 881 uA, and its bias
+branches run at 5 uA, which pays for the tails. On the OTA side HD3 scales about as Cc^3, because
+the pair's error grows with Cc and the loop's suppression falls with it, so Miller capacitors of
+37 um instead of 41 um give about 5.4 dB by hand and 5.5 dB in the runs.
+
+The table gives the channel at 2 MHz, 2.05 Vpp, 50 mV offset and 50 pF, from single
+``hd3_band`` runs on commit 7d03e29 (extracted core, the other blocks schematic), beside the
+former circuit (commit 423f116). The buffer error is that of the worse buffer, with its third
+harmonic against the same buffer's output.
+
+==========  ============  ============  ===========  ===============  =================
+Corner      HD3 before    HD3           THD          Buffer error     Its third harmonic
+==========  ============  ============  ===========  ===============  =================
+tt          -51.6 dBc     -69.9 dBc     -60.8 dBc    47.9 mV          -54.7 dBc
+slow_cold   -56.1 dBc     -73.6 dBc     -58.9 dBc    47.0 mV          -50.8 dBc
+slow_hot    -48.5 dBc     -72.4 dBc     -61.7 dBc    64.0 mV          -48.6 dBc
+fast_cold   -61.0 dBc     -74.3 dBc     -68.0 dBc    34.0 mV          -57.9 dBc
+fast_hot    -51.2 dBc     -76.6 dBc     -62.0 dBc    46.9 mV          -55.4 dBc
+==========  ============  ============  ===========  ===============  =================
+
+With ideal followers in place of both buffers (a scratch copy of the band-edge deck, on the new
+core and the former buffer) the OTA reads -74.9 dBc at tt, -71.6 dBc at slow_hot, -73.8 dBc at
+slow_cold, -79.6 dBc at fast_cold and -76.8 dBc at fast_hot, against -69.4 dBc and -66.2 dBc
+before at tt and slow_hot.
+
+At slow_cold the second harmonic sets the THD. With the 50 mV offset one buffer swings about
+vdd/2 + 0.25 V and the other about vdd/2 - 0.25 V, so each crosses a different pair's handover
+and their even orders do not cancel. Four moves of the switch biases were run at slow_cold and
+2 MHz on copies of the buffer: vsn lower and higher (MNW 1/5 um, 1/12 um) gave -56.0 dBc and
+-56.7 dBc, vsp lower (MPW 3/3 um) -55.6 dBc, and vsp higher (MPW 5/2 um) -60.2 dBc but -59.7 dBc
+at tt and HD3 -62.0 dBc at slow_hot, with MPW 7/2 um -59.7 dBc at slow_cold and -59.3 dBc at tt.
+The buffer was kept at MPW 3/2 um, and THD at 2 MHz at slow_cold stands pending at -58.9 dBc.
+
+For RV19 the common-mode error of the extracted core (``cm_error``, former buffer) was 36.5 mV,
+41.0 mV and 34.1 mV at tt, slow_cold and fast_hot before, and is -0.3 mV, 4.3 mV, -6.6 mV, 7.0 mV
+and -2.5 mV at tt, slow_cold, slow_hot, fast_cold and fast_hot after. With the mixer 0.3 V high at
+slow_cold it falls from 60 mV to 24.5 mV. Operating-point decks with mismatch (seeds 1 to 30,
+scratch) give a sigma of 21.3 mV at tt, most of it from MPfix and MNfix (28 mV of 38 mV in a run
+with those alone mismatched, schematic core). Larger fixed-load devices would cost about 10.6 uA,
+so the mismatch part is left open.
+
+For RV23 the loop benches were run at tt, slow_cold and slow_hot with the mixer 0.3 V high and
+their logs searched for "Transient op started". Each of the three falls back at its zero-offset
+point and converges at plus and minus 150 mV. A ``.nodeset`` of the outputs, the OTA outputs and
+the summing nodes at their expected voltages, the DC points in another order, and itl1 = 1000
+with 50 gmin and source steps were tried on the buffer bench at tt. The first two left the four
+fallbacks, and the third stopped the run with a transient operating point that failed.

@@ -128,6 +128,30 @@ harmonic reaches -46.7 dBc there, so an even-order part grows towards the band e
 hot corner. Its source was not traced. The least slew rate at slow_hot is that of one buffer
 falling from the upper end of its swing, and the channel's own edges are at least 11.5 V/us there.
 
+### 4.3 Power by block and intermodulation
+
+The supply power of each block at 3.3 V, 27 C and tt comes from `benches/power_blocks.sp`, which
+wires the channel as elbamp_open does with the core and each buffer on a supply of its own, idle
+with the 50 mV offset (`make datasheet-tt`). The table gives it before the full-power work
+(commit 3173a08, the circuits of 423f116) and after (commit fd4a048), both with the extracted
+core and the other blocks as schematics. The buffer at vdd/2 + 0.25 V is outp's.
+
+| Block | Before | After |
+|---|---|---|
+| Core (OTA and CMFB) | 1.858 mW | 1.858 mW |
+| Buffer, outp | 4.105 mW | 3.925 mW |
+| Buffer, outn | 3.972 mW | 3.963 mW |
+| ibias reference | 0.033 mW | 0.033 mW |
+| Total | 9.967 mW | 9.780 mW |
+
+The buffers' input tails rose from 25 uA to 37.5 uA, and the output stages' rest current fell
+from 881 uA to 831 uA with the bias branches at 5 uA, which pays for them.
+
+Two tones of 1 Vpp differential each at 950 kHz and 1.05 MHz, with the 50 mV offset and 50 pF,
+give third-order intermodulation products at -90.6 dBc against the weaker tone at tt (bench
+`imd` of `review/datasheet.toml` on commit fd4a048, extracted core, the other blocks schematic),
+against -85.8 dBc on the former circuits (commit 3173a08).
+
 ## 5 Typical curves
 
 Each picture is drawn by `doc/plots.py` from the run folders of `make plots`, `make hd3-sweep`
