@@ -291,3 +291,22 @@ The first model run after the hd3 post gained its buffer-error option stopped wi
 AttributeError, because the model bench calls the post's hd3 function with its own argument set,
 which has no such option. The post now reads the option as off where it is absent, and the model
 bench ran again (`signoff sim signoff/elbamp.toml model --corner tt`).
+
+## 34 THD at 2 MHz at slow_cold set by the buffers' second harmonic
+
+With the 1.5 times tails and the smaller OTA Miller capacitor the channel met HD3 at 2 MHz at every
+corner, but THD at slow_cold read -58.9 dBc with HD2 at -60.6 dBc (`hd3_band`, commit 7d03e29).
+The 50 mV offset places one buffer's swing about vdd/2 + 0.25 V and the other's about vdd/2 -
+0.25 V, so each crosses a different pair's handover and the even orders do not cancel. Four
+moves of the switch biases on copies of the buffer traded slow_cold against tt and slow_hot
+(design review, section 2.7), so no move was kept and the row stands pending with its attempts.
+
+## 35 Buffer margins at the crossings after the tails were raised
+
+The crossover of the buffer loop rose about 30 % with the tails, and the crossings of
+`make crossings-band` (commands run side by side on commit fd4a048) found pm_buffer at 49.7 deg at
+ff, 3.0 V, 85 C and 49.4 deg at slow_hot with bcs passives, both on 50 pF. A longer nulling
+resistor trades that against the gain margin on 10 pF. At Rz 10 um the ff, 3.0 V case reads
+50.5 deg but fast_cold with wcs passives reads 9.6 dB of gain margin. At 10.5 um pm_buffer is
+52.1 deg at fast_hot and the gain margin 10.8 dB at fast_cold. Rz stays at 9.5 um, with which
+every corner meets both rows, and the two crossings stand in the pending list.
