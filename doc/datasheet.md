@@ -245,9 +245,9 @@ crossing, with at least 52.4 deg of buffer phase margin and 12.4 dB of buffer ga
 ## 9 Layout
 
 The core is drawn in Magic from the kit's generators by `layout/elbamp_core.tcl` and measures
-224 um by 167.2 um (37453 um2), with 2065 fF of extracted wiring capacitance. It has zero DRC
+216 um by 167.2 um (36115 um2), with 2063 fF of extracted wiring capacitance. It has zero DRC
 errors and matches its schematic in LVS (`signoff run signoff/elbamp_core.toml` on commit
-21f0f46). The floorplan is symmetric about the input pair, which is a common-centroid array with
+fcccc43). The floorplan is symmetric about the input pair, which is a common-centroid array with
 dummies in its own well. The well of the pair is not in the capacitance-only extraction. A hand
 estimate from its drawn area and perimeter (1974 um2 and 196 um) and the kit's n-well junction
 figures gives 0.24 pF at 0 V, and that capacitor from the tail to vss moves HD3 at 1 MHz at tt
