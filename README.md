@@ -76,46 +76,55 @@ The table gives each row of the specification and of the project with its limit,
 and the worst figure over the five corners (tt at 3.3 V and 27 C, slow_cold and slow_hot at ss,
 3.0 V, -40 C and 85 C with wcs passives, fast_cold and fast_hot at ff, 3.6 V, -40 C and 85 C
 with bcs passives). Every figure comes from one run of `signoff run signoff/elbamp.toml` on
-commit 447e1de, in which the core is its extracted layout with capacitance only and the bias,
-buffers and network are schematics with estimated wire loads. signoff labels such a row "met on
-the schematic" because not every block is extracted. The offset row, which the specification
-gives on the schematic, is run with the extracted core too. The model rows come from the channel
-model (`doc/model.md`) at tt, with parameters from block runs of the same netlists. The datasheet
-(`doc/datasheet.md`) gives every figure at each corner, with the curves.
+commit 9afbe85 (the `.ci/run` of a fresh clone), in which the core is its extracted layout with
+capacitance only and the bias, buffers and network are schematics with estimated wire loads.
+signoff labels such a row "met on the schematic" because not every block is extracted. The
+offset row, which the specification gives on the schematic, is run with the extracted core too.
+The model rows come from the channel model (`doc/model.md`) at tt, with parameters from block
+runs of the same netlists. The datasheet (`doc/datasheet.md`) gives every figure at each corner,
+with the curves.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| function_typical, transient gain at 100 kHz | 19.6 dB to 20.4 dB | 19.996 dB | 19.996 dB | tt |
-| function, transient gain at 100 kHz | 19.6 dB to 20.4 dB | 19.996 dB | 19.996 dB | slow_hot |
-| startup, worst of three starts | at most 50 us | 1.63 us | 1.75 us | slow_hot |
+| function_typical, transient gain at 100 kHz | 19.6 dB to 20.4 dB | 19.997 dB | 19.997 dB | tt |
+| function, transient gain at 100 kHz | 19.6 dB to 20.4 dB | 19.997 dB | 19.996 dB | slow_hot |
+| startup, worst of three starts | at most 50 us | 1.54 us | 1.65 us | slow_hot |
 | gain at 100 kHz | 19.6 dB to 20.4 dB | 19.997 dB | 19.996 dB | slow_hot |
-| bandwidth, -3 dB, 50 pF | at least 2 MHz | 7.07 MHz | 5.38 MHz | slow_hot |
-| hd3, 200 kHz, 2 Vpp, 50 mV offset | at most -66 dBc | -107.5 dBc | -98.3 dBc | slow_hot |
+| bandwidth, -3 dB, 50 pF | at least 2 MHz | 7.28 MHz | 5.63 MHz | slow_hot |
+| hd3, 200 kHz, 2 Vpp, 50 mV offset | at most -66 dBc | -108.0 dBc | -101.9 dBc | slow_hot |
 | noise, 10 kHz to 2 MHz at 85 C | at most 35 uVrms | 20.5 uVrms | 21.3 uVrms | ss |
-| pm_differential, 10 pF and 50 pF | at least 55 deg | 67.9 deg | 63.5 deg | fast_hot, 50 pF |
-| pm_common_mode, 10 pF and 50 pF | at least 50 deg | 77.0 deg | 71.2 deg | fast_hot, 50 pF |
-| pm_buffer, 10 pF and 50 pF | at least 50 deg | 59.2 deg | 54.3 deg | fast_hot, 50 pF |
+| pm_differential, 10 pF and 50 pF | at least 55 deg | 75.1 deg | 70.2 deg | fast_hot, 50 pF |
+| pm_common_mode, 10 pF and 50 pF | at least 50 deg | 76.8 deg | 68.9 deg | fast_hot, 50 pF |
+| pm_buffer, 10 pF and 50 pF | at least 50 deg | 57.6 deg | 50.5 deg | fast_hot, 50 pF |
 | offset_sigma, 30 fixed seeds | at most 2 mV | 0.42 mV | | tt only |
-| power at 3.3 V, 27 C | at most 15 mW | 9.97 mW | | tt only |
-| hd3_typical (stretch) | at most -72 dBc | -107.5 dBc | | tt only |
-| model_agreement, model HD3 against transistors | at most 2 dB | 0.13 dB | | tt only |
-| hd3_model, model's 2^16-sample record | at most -66 dBc | -107.4 dBc | | tt only |
+| power at 3.3 V, 27 C | at most 15 mW | 9.78 mW | | tt only |
+| hd3_typical (stretch) | at most -72 dBc | -108.0 dBc | | tt only |
+| model_agreement, model HD3 against transistors | at most 2 dB | 0.99 dB | | tt only |
+| hd3_model, model's 2^16-sample record | at most -66 dBc | -109.0 dBc | | tt only |
 | dynamic_range over 2 MHz, lower of 27 C and 85 C (stretch, model) | at least 70 dB | 72.3 dB | | tt only |
 | model_noise, model against .noise (project) | at most 0.5 dB | 0.05 dB | | tt only |
-| hd3_band, 1 MHz, 2 Vpp, 50 mV offset (project) | at most -66 dBc | -76.2 dBc | -71.1 dBc | fast_hot |
-| hd3_band_edge, 2 MHz (project, stretch) | at most -66 dBc | -51.6 dBc | -48.5 dBc | slow_hot |
-| gm_buffer, 10 pF and 50 pF (project) | at least 10 dB | 16.4 dB | 14.3 dB | slow_cold, 10 pF |
-| slew, least of eight edges (project) | at least 9.4 V/us | 12.35 V/us | 9.81 V/us | slow_hot |
+| hd3_band, 1 MHz, 2 Vpp, 50 mV offset (project) | at most -66 dBc | -100.8 dBc | -80.2 dBc | slow_cold |
+| hd3_band_edge, 2 MHz (project) | at most -66 dBc | -69.9 dBc | -69.9 dBc | tt |
+| thd_band, HD2 to HD5 at 1 MHz and 2 MHz (project) | at most -60 dBc | -60.8 dBc | **-58.9 dBc** | slow_cold, 2 MHz |
+| power_budget at 3.3 V, 27 C (project) | at most 10 mW | 9.78 mW | | tt only |
+| cm_error, output common mode against vdd/2 (project) | at most 20 mV | 0.3 mV | 7.0 mV | fast_cold |
+| gm_buffer, 10 pF and 50 pF (project) | at least 10 dB | 13.9 dB | 11.8 dB | fast_cold, 10 pF |
+| slew, least of eight edges (project) | at least 9.4 V/us | 17.5 V/us | 15.0 V/us | slow_hot |
 
 Each start of the startup bench is counted from the moment its last stimulus (supply or ibias) is
 complete. The stb benches judge every unity crossing of each return ratio and print the gain
-margin as well. The hd3 benches print HD2 to HD5 and the THD with HD3. The 2 MHz stretch row is
-missed at every corner (section 4.2 of the datasheet). The same run catches the compensation
-fault through pm_buffer, and the two distortion faults are listed misses (section 7).
+margin as well. The hd3 benches print HD2 to HD5 and the THD with HD3, and the band-edge bench
+also prints the worse buffer's error (its input minus its output) and that error's third
+harmonic. THD at 2 MHz misses its row at slow_cold only, where the second harmonic of the two
+buffers, which sit at opposite ends of the swing with the offset, sets it. Three recorded
+attempts (`doc/attempts/`) traded that corner against tt and slow_hot, and the row stands in
+`signoff/pending` with its best figure. The same run catches the compensation fault through
+pm_buffer, and the two distortion faults are listed misses (section 7).
 
 The earlier circuits' HD3 against amplitude, HD3 at 3.0 V with and without the input offset, the
-buffer's cascode margins and the crossings of the specification's ranges, and the present
-circuits' band-edge crossings and HD3 against frequency, are recorded in `doc/crossings.md`.
+buffer's cascode margins, the crossings of the specification's ranges, the band-edge crossings and
+HD3 against frequency, and the present circuits' full-power crossings, are recorded in
+`doc/crossings.md`.
 
 ## 5 Running
 

@@ -353,3 +353,44 @@ At 200 kHz the band-edge deck gives the same HD3 as the hd3 bench within 0.05 dB
 corners. Above 1 MHz HD3 rises by about 25 dB an octave, faster than the f cubed of the OTA pair's
 Miller current, and at slow_hot the fourth harmonic exceeds the third from 1 MHz on (-62.9 dBc at
 1 MHz, -46.7 dBc at 2 MHz). The part that sets the band edge was not traced.
+
+## 8 Full-power crossings
+
+The commands of `make crossings-band` (the three loop benches with 10 pF and 50 pF, `hd3_band` at
+1 MHz and 2 MHz, 2.05 Vpp, 50 mV offset, 50 pF, and `cm_error`) were run on commit fd4a048, the six
+crossing groups side by side with lowered priority while the `.ci/run` of a fresh clone ran. The
+table gives the worst figure of each bench at each crossing (phase and gain margins in deg and dB,
+HD3 and THD in dBc, the common-mode error in mV). A dash marks a run that did not finish within
+its 20-minute limit on the shared machine, which is a missing figure and not a pass.
+
+| Group | Crossing | pm_differential | pm_common_mode | pm_buffer | gm_buffer | HD3 1 MHz | THD 1 MHz | HD3 2 MHz | THD 2 MHz | cm_error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_3v0_85c | fast_hot vdd=3.0 | 68.73 | 68.41 | 49.75 | 15.80 | -100.98 | -70.59 | -71.83 | -58.71 | 6.60 |
+| ss_3v6_m40c | slow_cold vdd=3.6 | 82.14 | 81.62 | 65.56 | 11.78 | -81.06 | -74.03 | -73.64 | -62.78 | 8.52 |
+| tt_3v0 | tt vdd=3.0 | 74.56 | 76.62 | 57.01 | 14.17 | -83.15 | -72.32 | -90.58 | -60.52 | 2.15 |
+| passives | fast_hot_wcs | 78.54 | 79.14 | 62.60 | 13.29 | - | - | - | - | 2.83 |
+| passives | fast_cold_wcs | 84.15 | 82.10 | 64.63 | 10.14 | - | - | -70.20 | -65.44 | 8.01 |
+| passives | slow_hot_bcs | 68.04 | 68.81 | 49.42 | 16.83 | -81.42 | -73.91 | -74.81 | -63.41 | 5.79 |
+| passives | slow_cold_bcs | 71.36 | 72.90 | 51.32 | 14.09 | -81.81 | -73.29 | -71.18 | -60.95 | 3.71 |
+| cm_shift | slow_cold cm_shift=0.3 | 81.16 | 81.27 | 64.40 | 12.32 | - | - | - | - | 24.51 |
+| cm_shift | slow_cold cm_shift=-0.3 | 81.02 | 81.41 | 64.24 | 12.32 | -79.80 | -71.43 | -73.80 | -59.77 | 11.00 |
+| ibias | tt ibias=8u | 72.81 | 74.07 | 55.90 | 15.14 | - | - | - | - | 1.96 |
+| ibias | tt ibias=12u | 77.24 | 78.89 | 58.97 | 12.83 | - | - | - | - | 2.81 |
+| ibias | slow_cold ibias=8u | 77.95 | 79.37 | 62.21 | 13.62 | -80.37 | -68.40 | -69.24 | -56.63 | 5.90 |
+| ibias | slow_cold ibias=12u | 83.97 | 82.77 | 65.78 | 11.34 | -82.16 | -72.70 | -72.60 | -60.97 | 2.43 |
+| ibias | slow_hot ibias=8u | 73.94 | 76.39 | 59.38 | 16.44 | -83.50 | -65.91 | -56.00 | -52.10 | 3.62 |
+| ibias | slow_hot ibias=12u | 78.23 | 80.06 | 62.63 | 13.92 | -73.79 | -62.91 | -65.14 | -53.59 | 9.62 |
+| ibias | fast_cold ibias=8u | 71.96 | 69.80 | 50.63 | 13.27 | -84.86 | -79.84 | -68.34 | -65.10 | 8.52 |
+| ibias | fast_cold ibias=12u | 76.44 | 76.04 | 52.87 | 10.85 | -86.00 | -79.82 | -75.93 | -68.37 | 5.19 |
+| ibias | fast_hot ibias=8u | 68.01 | 65.62 | 50.13 | 16.79 | -81.53 | -75.12 | -63.02 | -59.55 | 0.12 |
+| ibias | fast_hot ibias=12u | 72.07 | 71.65 | 50.93 | 13.70 | -102.05 | -73.88 | -80.42 | -61.92 | 5.27 |
+
+The loop rows hold at every crossing except pm_buffer at ff, 3.0 V, 85 C (49.75 deg) and at ss,
+85 C with bcs passives (49.42 deg), both on 50 pF (failure note 35). HD3 at 2 MHz misses -66 dBc
+with ibias at 8 uA at slow_hot (-56.0 dBc) and fast_hot (-63.0 dBc) and at 12 uA at slow_hot
+(-65.1 dBc). THD at 2 MHz misses -60 dBc at ff, 3.0 V, 85 C (-58.7 dBc), with the mixer 0.3 V low at
+slow_cold (-59.8 dBc), and at four of the ibias cases, down to -52.1 dBc at slow_hot with 8 uA.
+The common-mode error reaches 24.5 mV at slow_cold with the mixer 0.3 V high (no row there).
+Nine hd3_band runs (fast_hot_wcs at both tones, fast_cold_wcs at 1 MHz, slow_cold with the mixer 0.3 V high,
+tt with 8 uA and 12 uA) did not finish and were not repeated. None of these cases is mended, and
+they stand in `signoff/pending`.

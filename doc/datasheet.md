@@ -65,68 +65,76 @@ of section 8 add the passives crossed against the transistors.
 ### 4.1 Rows of the specification
 
 The table gives every row of the specification at the five corners. The transistor figures come
-from `signoff run signoff/elbamp.toml` on commit 447e1de, in which the core is its extracted
-layout with capacitance only and the bias block, buffers and network are schematics with
-estimated wire loads (the column "Netlist" calls this "extracted core"). The model rows come from
-the `model` bench of the same run, at tt only, where the specification compares the model with the
-transistors. Each phase margin is the worse of 10 pF and 50 pF, and each startup figure is the
-worst of three starts counted from the last stimulus.
+from `signoff run signoff/elbamp.toml` on commit 9afbe85 (the `.ci/run` of a fresh clone), in
+which the core is its extracted layout with capacitance only and the bias block, buffers and
+network are schematics with estimated wire loads (the column "Netlist" calls this "extracted
+core"). The model rows come from the `model` bench of the same run, at tt only, where the
+specification compares the model with the transistors. Each phase margin is the worse of 10 pF
+and 50 pF, and each startup figure is the worst of three starts counted from the last stimulus.
 
 | Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| Transient gain at 100 kHz, 50 mV offset | 19.6 dB to 20.4 dB | 19.996 dB | 19.996 dB | 19.996 dB | 19.997 dB | 19.997 dB | extracted core |
+| Transient gain at 100 kHz, 50 mV offset | 19.6 dB to 20.4 dB | 19.997 dB | 19.996 dB | 19.996 dB | 19.997 dB | 19.997 dB | extracted core |
 | Gain at 100 kHz (AC) | 19.6 dB to 20.4 dB | 19.997 dB | 19.996 dB | 19.996 dB | 19.997 dB | 19.997 dB | extracted core |
-| -3 dB bandwidth, 50 pF | at least 2 MHz | 7.07 MHz | 6.39 MHz | 5.38 MHz | 9.61 MHz | 8.16 MHz | extracted core |
-| HD3, 200 kHz, 2.05 Vpp, 50 mV offset, 50 pF | at most -66 dBc | -107.5 dBc | -102.9 dBc | -98.3 dBc | -110.5 dBc | -101.2 dBc | extracted core |
+| -3 dB bandwidth, 50 pF | at least 2 MHz | 7.28 MHz | 6.58 MHz | 5.63 MHz | 9.78 MHz | 8.38 MHz | extracted core |
+| HD3, 200 kHz, 2.05 Vpp, 50 mV offset, 50 pF | at most -66 dBc | -108.0 dBc | -105.1 dBc | -101.9 dBc | -110.8 dBc | -108.2 dBc | extracted core |
 | Input noise, 10 kHz to 2 MHz, at 85 C | at most 35 uVrms | 20.5 uVrms | 21.3 uVrms | 21.3 uVrms | 19.7 uVrms | 19.7 uVrms | extracted core |
-| Phase margin, differential loop | at least 55 deg | 67.9 deg | 72.1 deg | 68.8 deg | 66.8 deg | 63.5 deg | extracted core |
-| Phase margin, common-mode loop | at least 50 deg | 77.0 deg | 80.2 deg | 77.8 deg | 75.2 deg | 71.2 deg | extracted core |
-| Phase margin, buffer loop | at least 50 deg | 59.2 deg | 63.2 deg | 61.9 deg | 55.0 deg | 54.3 deg | extracted core |
-| Startup after the supply ramp | at most 50 us | 1.63 us | 1.66 us | 1.75 us | 1.49 us | 1.59 us | extracted core |
+| Phase margin, differential loop | at least 55 deg | 75.1 deg | 81.1 deg | 76.3 deg | 74.4 deg | 70.2 deg | extracted core |
+| Phase margin, common-mode loop | at least 50 deg | 76.8 deg | 81.3 deg | 78.5 deg | 73.3 deg | 68.9 deg | extracted core |
+| Phase margin, buffer loop | at least 50 deg | 57.6 deg | 64.3 deg | 61.2 deg | 51.7 deg | 50.5 deg | extracted core |
+| Startup after the supply ramp | at most 50 us | 1.54 us | 1.59 us | 1.65 us | 1.42 us | 1.50 us | extracted core |
 | Input offset sigma, 30 samples, untrimmed | at most 2 mV | 0.42 mV | | | | | extracted core |
-| Power at 3.3 V, 27 C | at most 15 mW | 9.97 mW | | | | | extracted core |
-| HD3 at tt (stretch) | at most -72 dBc | -107.5 dBc | | | | | extracted core |
-| HD3 from the model's long record | at most -66 dBc | -107.4 dBc | | | | | model |
-| Model against transistors, HD3 | at most 2 dB | 0.13 dB | | | | | model |
+| Power at 3.3 V, 27 C | at most 15 mW | 9.78 mW | | | | | extracted core |
+| HD3 at tt (stretch) | at most -72 dBc | -108.0 dBc | | | | | extracted core |
+| HD3 from the model's long record | at most -66 dBc | -109.0 dBc | | | | | model |
+| Model against transistors, HD3 | at most 2 dB | 0.99 dB | | | | | model |
 | Dynamic range over 2 MHz, 2 Vpp, the lower of 27 C and 85 C (stretch) | at least 70 dB | 72.3 dB | | | | | model |
 | Model input noise against .noise (project row) | at most 0.5 dB | 0.05 dB | | | | | model |
 
 The specification gives the offset row on the schematic. The channel's configuration simulates
 every row with the drawn core, so the offset figure is that of the extracted core, with the
 mismatch of every device of the channel drawn from the kit's statistical models (seeds 1 to 30).
-The power is 1.38 mW above the 8.59 mW of the first signed-off channel, because the OTA's tail
-was doubled to 160 uA for HD3 at 1 MHz (0.3 mW) and the buffers' summing circuit and class-AB
-control were made five times wider for slew near the ends of the swing (1.1 mW, 1.16 mA a buffer
-at tt against 1.00 mA). The same run catches the compensation fault (a buffer Miller capacitor
-returned to vss) through pm_buffer, and `signoff/elbamp_core.toml` catches crossed drains in the
-core's layout through LVS. The two distortion faults aimed at hd3_model, the bias block's mirror
-to the core entered at a tenth of its width and its reference diode entered at ten times its
-width, are no longer caught and are listed misses (section 6).
+The power is 0.19 mW below the 9.97 mW of the band-edge channel (section 4.3). The same run
+catches the compensation fault (a buffer Miller capacitor returned to vss) through pm_buffer, and
+`signoff/elbamp_core.toml` catches crossed drains in the core's layout through LVS. The two
+distortion faults aimed at hd3_model, the bias block's mirror to the core entered at a tenth of its
+width and its reference diode entered at ten times its width, are not caught and are listed
+misses (section 6).
 
 ### 4.2 Band edge and margins
 
 The rows below are the project's own, beyond the specification, from the same run. HD3 at 1 MHz
 and 2 MHz is taken at 2.05 Vpp with the source scaled by a first run to make up for the
-closed-loop roll-off (`hd3_band`), and THD sums HD2 to HD5. The buffer loop's gain margin is the
-least over every -180 deg crossing below unity, the three DC points, both sides and both loads.
-The slew rate is the least of eight edges, the channel's full-scale step (each output rising to
-and falling from one end of its swing) and one buffer with 0.4 V steps that end at and start from
-vdd/2 + 0.75 V and vdd/2 - 0.75 V (`slew`).
+closed-loop roll-off (`hd3_band`), and THD sums HD2 to HD5. The buffer error is that of the worse
+buffer at 2 MHz, its input minus its output, and its third harmonic is given against the same
+buffer's output. The buffer loop's gain margin is the least over every -180 deg crossing below
+unity, the three DC points, both sides and both loads. The slew rate is the least of eight edges,
+the channel's full-scale step and one buffer with 0.4 V steps that end at and start from
+vdd/2 + 0.75 V and vdd/2 - 0.75 V (`slew`). The common-mode error is the outputs' common mode
+minus vdd/2 with the 50 mV offset, at the end of a 20 us transient (`cm_error`).
 
 | Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| HD3, 1 MHz, 2.05 Vpp, 50 mV offset, 50 pF | at most -66 dBc | -76.2 dBc | -82.8 dBc | -78.3 dBc | -84.8 dBc | -71.1 dBc | extracted core |
-| THD, 1 MHz, same condition | no row | -68.2 dBc | -70.9 dBc | -61.1 dBc | -83.6 dBc | -69.1 dBc | extracted core |
-| HD3, 2 MHz, same condition (stretch) | at most -66 dBc | -51.6 dBc | -56.1 dBc | -48.5 dBc | -61.0 dBc | -51.2 dBc | extracted core |
-| THD, 200 kHz, the hd3 row's condition | no row | -95.7 dBc | -96.5 dBc | -88.8 dBc | -103.9 dBc | -96.6 dBc | extracted core |
-| Buffer loop gain margin, 10 pF and 50 pF | at least 10 dB | 16.4 dB | 14.3 dB | 17.6 dB | 14.3 dB | 17.5 dB | extracted core |
-| Slew rate, least of eight edges | at least 9.4 V/us | 12.35 V/us | 10.67 V/us | 9.81 V/us | 14.23 V/us | 13.11 V/us | extracted core |
+| HD3, 1 MHz, 2.05 Vpp, 50 mV offset, 50 pF | at most -66 dBc | -100.8 dBc | -80.2 dBc | -81.8 dBc | -84.9 dBc | -85.2 dBc | extracted core |
+| HD3, 2 MHz, same condition | at most -66 dBc | -69.9 dBc | -73.6 dBc | -72.4 dBc | -74.3 dBc | -76.6 dBc | extracted core |
+| THD, 1 MHz, same condition | at most -60 dBc | -73.1 dBc | -70.5 dBc | -72.1 dBc | -79.7 dBc | -73.3 dBc | extracted core |
+| THD, 2 MHz, same condition | at most -60 dBc | -60.8 dBc | **-58.9 dBc** | -61.7 dBc | -68.0 dBc | -62.0 dBc | extracted core |
+| HD2, 2 MHz, same condition | no row | -64.0 dBc | -60.6 dBc | -67.1 dBc | -71.4 dBc | -65.7 dBc | extracted core |
+| Buffer error, 2 MHz | no row | 47.9 mV | 47.0 mV | 64.0 mV | 34.0 mV | 46.9 mV | extracted core |
+| Its third harmonic, 2 MHz | no row | -54.7 dBc | -50.8 dBc | -48.6 dBc | -57.9 dBc | -55.4 dBc | extracted core |
+| Output common-mode error, 50 mV offset | at most 20 mV | 0.3 mV | 4.3 mV | 6.6 mV | 7.0 mV | 2.5 mV | extracted core |
+| Buffer loop gain margin, 10 pF and 50 pF | at least 10 dB | 13.9 dB | 12.3 dB | 15.0 dB | 11.8 dB | 15.0 dB | extracted core |
+| Slew rate, least of eight edges | at least 9.4 V/us | 17.5 V/us | 16.2 V/us | 15.0 V/us | 19.3 V/us | 17.9 V/us | extracted core |
+| Power at 3.3 V, 27 C (project budget) | at most 10 mW | 9.78 mW | | | | | extracted core |
 
-The 2 MHz stretch row is missed at every corner. At slow_hot and 1 MHz the fourth and fifth
-harmonics (-62.9 dBc and -66.7 dBc) exceed the third and set the THD, and at 2 MHz the fourth
-harmonic reaches -46.7 dBc there, so an even-order part grows towards the band edge at the slow
-hot corner. Its source was not traced. The least slew rate at slow_hot is that of one buffer
-falling from the upper end of its swing, and the channel's own edges are at least 11.5 V/us there.
+THD at 2 MHz misses its row at slow_cold. With the 50 mV offset one buffer swings about vdd/2 +
+0.25 V and the other about vdd/2 - 0.25 V, so each crosses a different input pair's handover and
+their second harmonics do not cancel. Three recorded attempts on the buffers' switch biases
+(`doc/attempts/`) moved the miss between slow_cold, tt and slow_hot, so the row stands pending
+with its best figure. The buffers' own error still carries a third harmonic of -48.6 dBc to
+-57.9 dBc at 2 MHz, and the channel's HD3 lies 15 dB to 24 dB below it, through the outer loop
+and the part of the two errors that is common to both outputs. The split between the two was not
+measured.
 
 ### 4.3 Power by block and intermodulation
 
