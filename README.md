@@ -178,22 +178,20 @@ The files of the project are laid out as below.
 
 ## 7 Sign-off verdict
 
-`signoff run signoff/elbamp.toml` ends with SIGNOFF OPEN. Every row of the specification and of
-the project is met at its corners and the locked tables equal the lock, but two of the three
-planted faults of the configuration are no longer caught, and they stand in `signoff/pending` as
-listed misses with the three crossings at which HD3 at 1 MHz misses its limit. Only SIGNOFF PASS
-is signed off, so the channel is not signed off while they stand. The verdict holds for the
-netlists that the configuration simulates, which are the extracted core and the schematics of
-the bias block, the buffers and the network with estimated wire loads. The stretch rows are
-printed and gate nothing: hd3_typical and dynamic_range are met, and hd3_band_edge (2 MHz) is
-missed at every corner.
+`signoff run signoff/elbamp.toml` ends with SIGNOFF OPEN (`.ci/run` of a fresh clone of commit
+9afbe85). Every row of the specification is met at its corners and the locked tables equal the
+lock. Of the project's rows, THD at 2 MHz misses -60 dBc at slow_cold (-58.9 dBc) and stands in
+`signoff/pending` with three recorded attempts. Two planted faults are listed misses. The pending
+list also holds the crossings of `make crossings-band` that miss a row, the common-mode error with
+mismatch, and the stated start of the loop benches at the mixer's common-mode crossing. Only
+SIGNOFF PASS is signed off, so the channel is not signed off while they stand. The verdict holds
+for the netlists that the configuration simulates, which are the extracted core and the
+schematics of the bias block, the buffers and the network with estimated wire loads.
 
 The run applies each planted fault of `tests/faults/` to a copy of the project and reruns its
 row, which must fail. The buffer's Miller capacitor returned to vss fails pm_buffer. The bias
-block's mirror to the core entered 0.8 um wide instead of 8 um, and its reference diode entered
-80 um wide instead of 8 um, were aimed at hd3_model through the model's block runs, but neither
-fails it now: the first leaves HD3 at -77.5 dBc (model) with the 160 uA first stage, and in the
-second the model reads -69.8 dBc where the transistors read -59.8 dBc, because the model does not
-follow buffers that run short of current (`doc/model.md`).
+block's mirror to the core entered 0.8 um wide (-82.9 dBc from the model, -83.3 dBc from the
+transistors at tt) and its reference diode entered 80 um wide (-75.4 dBc from the model, -71.4 dBc
+from the transistors) leave HD3 at 200 kHz inside the hd3_model limit, so neither fails it.
 `signoff run signoff/elbamp_core.toml` judges the drawn core alone (DRC, LVS, the extracted
 function at the five corners and the crossed-drains layout fault) and ends with SIGNOFF PASS.

@@ -278,8 +278,8 @@ these:
 ## 11 Open items
 
 The bias block, the buffers and the feedback network are not drawn, so their wiring is an
-estimate, and the buffer loop's margins on a drawn buffer are not known yet. HD3 at 1 MHz misses
-its limit at three crossings (section 8), the 2 MHz stretch row is missed at every corner, and the
-two distortion faults aimed at hd3_model are not caught (section 6). The model
-holds the outputs' common mode fixed and does not follow the buffer's class-AB bias or its
-ringing, as stated in `doc/model.md`.
+estimate. THD at 2 MHz misses -60 dBc at slow_cold (section 4.2). At the crossings the buffer's
+phase margin, HD3 and THD at 2 MHz miss at the cases listed in `doc/crossings.md`, section 8, and
+the output common-mode error with mismatch has a sigma near 21 mV at tt. The two distortion faults
+aimed at hd3_model are not caught (section 6). The model holds the outputs' common mode fixed and
+does not follow the buffer's class-AB bias or its ringing, as stated in `doc/model.md`.
