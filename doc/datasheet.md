@@ -244,11 +244,12 @@ as a common-centroid array with dummies, and the first-stage loads are interdigi
 The shortest bench of each block was run at the crossings that the specification's ranges allow
 (supply against temperature and process, passives crossed against transistors, the mixer's
 common mode moved by 0.3 V, and ibias at 8 uA and 12 uA). On the present circuits the three loop
-benches and HD3 at 1 MHz were run there again. The loop benches met their rows at every
-crossing, with at least 52.4 deg of buffer phase margin and 12.4 dB of buffer gain margin. HD3 at
-1 MHz misses -66 dBc at three crossings: -65.40 dBc at slow_hot with 8 uA, -65.85 dBc at tt with
-8 uA, and -65.98 dBc at ff, 3.6 V, 85 C with wcs passives. These stand open.
-`doc/crossings.md` records every run, with the earlier circuits' runs of the other benches.
+benches, HD3 at 1 MHz and 2 MHz and the common-mode error were run there again. pm_buffer misses
+50 deg at two crossings (49.75 deg and 49.42 deg), HD3 at 2 MHz misses -66 dBc at three ibias
+cases (down to -56.0 dBc at slow_hot with 8 uA), and THD at 2 MHz misses -60 dBc at six cases.
+Nine of the HD3 runs did not finish within their limit on a shared machine. These stand open.
+`doc/crossings.md`, section 8, records every run, with the earlier circuits' runs in its other
+sections.
 
 ## 9 Layout
 
