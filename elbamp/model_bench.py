@@ -400,7 +400,7 @@ def channel_hd3(runner, peak=None, min_vpp=2.0):
         deck = deck.replace("\n.control", f"\n.param vpeak = {peak:.10g}\n.control", 1)
     runner.deck("run", deck)
     options = argparse.Namespace(frequency=TONE, frequency_param=None, min_vpp=min_vpp,
-                                 offset_mv=None)
+                                 offset_mv=None, buffer_error=False)
     figures = post.bench_hd3(options, runner.folder, lambda text: None)
     offset = post.deck_parameter(runner.path("run.sp"), "voff")
     used_peak = post.deck_parameter(runner.path("run.sp"), "vpeak")

@@ -47,6 +47,12 @@ def check_offset(offset_mv, expected_mv=None):
             f"pin offset {offset_mv:.3f} mV lies outside {low:g} mV to {high:g} mV")
 
 
+def check_swing(what, vpp, least_vpp):
+    """Fail where a swing lies below its least value."""
+    if vpp < least_vpp:
+        raise MeasureError(f"{what} {vpp:.4f} Vpp is below {least_vpp} Vpp")
+
+
 def spice_number(text):
     match = SPICE_NUMBER.fullmatch(text.strip())
     if not match:
@@ -145,11 +151,9 @@ def bench_hd3(args, folder, note):
         "pin_offset_mv": 1e3 * float(np.mean(data["vin"][:samples])),
     }
 
-    if figures["out_vpp"] < args.min_vpp:
-        raise MeasureError(
-            f"output swing {figures['out_vpp']:.4f} Vpp is below {args.min_vpp} Vpp")
+    check_swing("output swing", figures["out_vpp"], args.min_vpp)
     check_offset(figures["pin_offset_mv"], args.offset_mv)
-    if getattr(args, "buffer_error", False):
+    if args.buffer_error:
         figures.update(buffer_error(folder / "buffer.raw", step, samples, periods))
     return figures
 
@@ -181,9 +185,9 @@ def bench_imd(args, folder, note):
     low, high = sorted(args.tones)
     if low == high:
         raise MeasureError("the two tones are equal")
-    spacing = math.gcd(round(low), round(high))
     if abs(low - round(low)) > 1e-6 or abs(high - round(high)) > 1e-6:
         raise MeasureError("tones must be whole numbers of hertz")
+    spacing = math.gcd(round(low), round(high))
 
     data, step = read_transient(folder / "imd.raw", ("vout", "vin"))
     samples, periods = measure.coherent_samples(step, data["time"].size, spacing)
@@ -201,9 +205,7 @@ def bench_imd(args, folder, note):
         "tone_vpp":      2.0 * tone,
         "pin_offset_mv": 1e3 * float(np.mean(data["vin"][:samples])),
     }
-    if figures["tone_vpp"] < args.min_vpp:
-        raise MeasureError(
-            f"weaker tone {figures['tone_vpp']:.4f} Vpp is below {args.min_vpp} Vpp")
+    check_swing("weaker tone", figures["tone_vpp"], args.min_vpp)
     check_offset(figures["pin_offset_mv"])
     return figures
 
