@@ -289,8 +289,8 @@ CCp and CCn cut from 41 um to 37 um square, for loop gain at 2 MHz, with RZp and
 
 The first model run after the hd3 post gained its buffer-error option stopped with an
 AttributeError, because the model bench calls the post's hd3 function with its own argument set,
-which has no such option. The post now reads the option as off where it is absent, and the model
-bench ran again (`signoff sim signoff/elbamp.toml model --corner tt`).
+which has no such option. The model bench now sets the option off in its own argument set, and
+the model bench ran again (`signoff sim signoff/elbamp.toml model --corner tt`).
 
 ## 34 THD at 2 MHz at slow_cold set by the buffers' second harmonic
 
