@@ -184,13 +184,14 @@ datasheet-tt: netlists venv layout
 
 # HD3 against amplitude and against frequency is read from the runs of make
 # hd3-sweep and make hd3-frequency, which this target does not repeat. The
-# model's sweep bench writes its two CSV files into its own run folder at tt.
+# model's sweep bench writes its two CSV files into its own run folder at
+# each corner of the HD3 curves.
 plots: netlists venv layout
 	$(DATASHEET) ac --corner $(CORNERS) --out $(PLOTS)/ac
 	$(DATASHEET) noise --corner tt --at temp=27,85 --out $(PLOTS)/noise
 	$(DATASHEET) stb_differential stb_common_mode stb_buffer --corner tt \
 	    --at cload=10p,50p --out $(PLOTS)/stb
 	$(DATASHEET) step --corner tt --out $(PLOTS)/step
-	$(DATASHEET) model_sweep --corner tt --out $(MODEL)
+	$(DATASHEET) model_sweep --corner tt,slow_hot --out $(MODEL)
 	$(RUN) PYTHONPATH=. python3 doc/plots.py --runs $(PLOTS) --sweep build/hd3_sweep/channel \
-	    --frequency build/hd3_frequency --model $(MODEL)/spec/model_sweep/tt --out doc/plots
+	    --frequency build/hd3_frequency --model $(MODEL)/spec/model_sweep --out doc/plots

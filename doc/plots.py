@@ -56,6 +56,14 @@ def run_folders(root, bench, prefix):
     return folders
 
 
+def model_folder(root, corner):
+    """The model_sweep bench's run folder at one corner."""
+    folder = root / corner
+    if not folder.is_dir():
+        raise MeasureError(f"model run folder {folder} is missing")
+    return folder
+
+
 def read_model(folder, name, columns):
     path = folder / name
     if not path.is_file():
@@ -231,15 +239,20 @@ def load_amplitude(sweep, model):
         curves[corner] = np.array(sorted(point[1:] for point in points)).T
     if len(tones) != 1:
         raise MeasureError(f"the amplitude sweep under {sweep} holds more than one tone")
-    curves["model, tt"] = read_model(model, "model_hd3_amplitude.csv", ("vpp", "hd3_dbc"))
+    for corner in SWEEP:
+        curves[f"model, {corner}"] = read_model(model_folder(model, corner),
+                                                "model_hd3_amplitude.csv", ("vpp", "hd3_dbc"))
     return tones.pop(), curves
 
 
 def draw_hd3(curves, path, xlabel, title, logarithmic):
     figure, axes = plt.subplots(figsize=WIDE)
+    colours = {corner: f"C{number}" for number, corner in enumerate(SWEEP)}
     for label, (x, hd3) in curves.items():
+        corner = label.split(", ")[-1]
         style = "--" if label.startswith("model") else "o-"
-        (axes.semilogx if logarithmic else axes.plot)(x, hd3, style, markersize=3, label=label)
+        (axes.semilogx if logarithmic else axes.plot)(x, hd3, style, markersize=3, label=label,
+                                                      color=colours.get(corner))
     axes.axhline(HD3_LIMIT, color="grey", linewidth=0.8, label="limit")
     axes.set_xlabel(xlabel)
     axes.set_ylabel("HD3 (dBc)")
@@ -253,7 +266,7 @@ def draw_amplitude(loaded, path):
     tone, curves = loaded
     draw_hd3(curves, path, "Differential output (Vpp)",
              f"HD3 at {tone / 1e3:g} kHz against output swing, 50 mV input offset", False)
-    return "hd3_sweep at " + ", ".join(SWEEP) + " and the model"
+    return "hd3_sweep and the model at " + ", ".join(SWEEP)
 
 
 def load_frequency(runs, model):
@@ -263,8 +276,10 @@ def load_frequency(runs, model):
                   for folder in run_folders(runs, "hd3_band", f"{corner}_fsig")]
         frequency, _, hd3 = np.array(sorted(points)).T
         curves[corner] = (frequency, hd3)
-    curves["model, tt"] = read_model(model, "model_hd3_frequency.csv",
-                                     ("frequency_hz", "hd3_dbc"))
+    for corner in SWEEP:
+        curves[f"model, {corner}"] = read_model(model_folder(model, corner),
+                                                "model_hd3_frequency.csv",
+                                                ("frequency_hz", "hd3_dbc"))
     return curves
 
 
@@ -272,7 +287,7 @@ def draw_frequency(curves, path):
     draw_hd3(curves, path, "Frequency (Hz)",
              "HD3 against frequency, 2.05 Vpp output, 50 mV input offset", True)
     frequencies = ", ".join(f"{value / 1e3:g}k" for value in curves["tt"][0])
-    return f"hd3_band at {', '.join(SWEEP)} ({frequencies} Hz) and the model"
+    return f"hd3_band ({frequencies} Hz) and the model at {', '.join(SWEEP)}"
 
 
 def show_limit(axes):
@@ -301,7 +316,8 @@ def main(argv=None):
     parser.add_argument("--frequency", type=Path, default=Path("build/hd3_frequency"),
                         help="HD3 frequency sweep of make hd3-frequency")
     parser.add_argument("--model", type=Path, required=True,
-                        help="folder of model_hd3_amplitude.csv and model_hd3_frequency.csv")
+                        help="model_sweep bench folder, with one run folder a corner of "
+                             "model_hd3_amplitude.csv and model_hd3_frequency.csv")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"),
                         help="folder of the PNG files (default doc/plots)")
     args = parser.parse_args(argv)
