@@ -3,8 +3,10 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import json
 import math
+import multiprocessing
 import os
 import re
 import subprocess
@@ -39,6 +41,7 @@ FIT_BAND    = (100.0, 300e6)
 OSDI        = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ROW         = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 PRINTED     = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+WORKERS     = 4            # ngspice runs or model records at once, one thread each
 INPUT_STEP  = 0.01         # V between the rows of buffer_input.sp
 GATE_STEP   = 1e-3         # V, second-stage gate step of core_output.sp
 
@@ -307,6 +310,12 @@ def network_noise(runner, kelvin, resistance):
 
 
 def buffer_parameters(runner, tones):
+    followers, residuals = follower_parameters(runner, tones)
+    return drive_parameters(runner, followers, residuals)
+
+
+def follower_parameters(runner, tones):
+    """omega_u and C_in of the follower at each tone, from buffer_input.sp."""
     runner.path("buffer_tones.inc").write_text(
         ".control\nset tones = ( " + " ".join(f"{tone:.10g}" for tone in tones)
         + " )\n.endc\n")
@@ -322,7 +331,11 @@ def buffer_parameters(runner, tones):
             residuals = {"omega_u_residual_pct": 100 * omega_u.residual
                          / float(np.mean(own[:, 2])),
                          "c_in_residual_ff": 1e15 * c_in.residual}
+    return followers, residuals
 
+
+def drive_parameters(runner, followers, residuals):
+    """The output stage's drive from buffer_output.sp, after core_ac's operating point."""
     runner.deck("buffer_output")
     sweep = table(runner.path("buffer_output.txt"), 4)
     load, gate = sweep[:, 0], sweep[:, 1]
@@ -389,8 +402,11 @@ def buffer_check(runner, buffer, vcm_out, side_offset, amplitude):
     return transistor_dbc, model_dbc
 
 
-def channel_hd3(runner, peak=None, min_vpp=2.0):
-    """The hd3 bench's own deck and figures, on the netlists of this run."""
+def hd3_deck(runner, peak=None):
+    """Write the hd3 bench's own deck on the netlists of this run.
+
+    Returns the offset and source peak that the deck applies, read back from it.
+    """
     deck = (ROOT / "benches" / "hd3.sp").read_text()
     deck = deck.replace(".include ../spice/elbamp.spice",
                         ".include header.spice\n.include cells.spice\n"
@@ -398,12 +414,18 @@ def channel_hd3(runner, peak=None, min_vpp=2.0):
     if peak is not None:
         # ngspice takes the last assignment of a parameter
         deck = deck.replace("\n.control", f"\n.param vpeak = {peak:.10g}\n.control", 1)
-    runner.deck("run", deck)
+    runner.path("run.sp").write_text(deck)
+    return (post.deck_parameter(runner.path("run.sp"), "voff"),
+            post.deck_parameter(runner.path("run.sp"), "vpeak"))
+
+
+def channel_hd3(runner, peak=None, min_vpp=2.0):
+    """The hd3 bench's own deck and figures, on the netlists of this run."""
+    offset, used_peak = hd3_deck(runner, peak)
+    runner.deck("run", runner.path("run.sp").read_text())
     options = argparse.Namespace(frequency=TONE, frequency_param=None, min_vpp=min_vpp,
                                  offset_mv=None, buffer_error=False)
     figures = post.bench_hd3(options, runner.folder, lambda text: None)
-    offset = post.deck_parameter(runner.path("run.sp"), "voff")
-    used_peak = post.deck_parameter(runner.path("run.sp"), "vpeak")
     return figures, offset, used_peak
 
 
@@ -423,21 +445,27 @@ def transistor_noise(runner, offset, stimulus):
 # Command
 # ---------------------------------------------------------------------------
 
-def sweep(channel, folder, offset, peak):
-    """HD3 against amplitude and frequency on shorter coherent records."""
-    rows = ["vpp,hd3_dbc"]
+def sweep(parameters, folder, offset, peak, records):
+    """HD3 against amplitude and frequency on shorter coherent records.
+
+    Each record runs in a process of records, a process pool.
+    """
     stimulus = model.Stimulus(TONE, odd_periods(TONE), SWEEP_BITS, SETTLE)
-    for level in SWEEP_PEAKS:
-        hd3_dbc, fundamental = model.third_harmonic(
-            channel.record(stimulus, offset, level), stimulus.periods)
+    levels = [records.submit(model_record, parameters, stimulus, offset, level)
+              for level in SWEEP_PEAKS]
+    stimuli = [model.Stimulus(tone, odd_periods(tone), SWEEP_BITS, SETTLE)
+               for tone in SWEEP_TONES]
+    tones = [records.submit(model_record, parameters, each, offset, peak) for each in stimuli]
+
+    rows = ["vpp,hd3_dbc"]
+    for level in levels:
+        hd3_dbc, fundamental = model.third_harmonic(level.result(), stimulus.periods)
         rows.append(f"{2 * fundamental:.5f},{hd3_dbc:.3f}")
     (folder / "model_hd3_amplitude.csv").write_text("\n".join(rows) + "\n")
 
     rows = ["frequency_hz,hd3_dbc"]
-    for tone in SWEEP_TONES:
-        stimulus = model.Stimulus(tone, odd_periods(tone), SWEEP_BITS, SETTLE)
-        hd3_dbc, _ = model.third_harmonic(channel.record(stimulus, offset, peak),
-                                          stimulus.periods)
+    for tone, each, record in zip(SWEEP_TONES, stimuli, tones):
+        hd3_dbc, _ = model.third_harmonic(record.result(), each.periods)
         rows.append(f"{tone:.6g},{hd3_dbc:.3f}")
     (folder / "model_hd3_frequency.csv").write_text("\n".join(rows) + "\n")
 
@@ -467,27 +495,43 @@ def noise_temperature(path=LIMITS):
                          f"({error!r})") from None
 
 
-def build_parameters(runner, vdd, tones, kelvin):
+def build_parameters(runner, vdd, tones, kelvin, followers=None):
+    """Every block's parameters into parameters.json.
+
+    followers, if given, is the follower_parameters result of a run in
+    another folder, so that buffer_input.sp can run beside the core's decks.
+    """
     core, core_figures = core_parameters(runner)
     network = network_parameters(runner, core["vcm_in"], core["vcm_out"], kelvin)
-    buffer, buffer_figures = buffer_parameters(runner, tones)
+    follower, residuals = followers if followers else follower_parameters(runner, tones)
+    buffer, buffer_figures = drive_parameters(runner, follower, residuals)
     parameters = {"vdd": vdd, "network": network, "core": core, "buffer": buffer}
     runner.path("parameters.json").write_text(json.dumps(parameters, indent=1))
     return {**core_figures, **buffer_figures}
 
 
-def channel_at(runner, celsius):
-    """The channel with every noise density from block runs at celsius.
+def noise_runs_at(runner, celsius):
+    """Every block's noise from block runs at celsius, in a folder of their own."""
+    rerun = Runner(runner.path(f"noise_{label(celsius)}"), environment("SIGNOFF_NETLIST"),
+                   environment("SIGNOFF_HEADER"), temperature=celsius)
+    return rerun, noise_parameters(rerun, celsius + ZERO_C)
+
+
+def channel_at(runner, rerun, noise):
+    """parameters.json of the channel with the noise densities of another temperature.
 
     The curves stay those of the corner's own runs.
     """
-    rerun = Runner(runner.path(f"noise_{label(celsius)}"), environment("SIGNOFF_NETLIST"),
-                   environment("SIGNOFF_HEADER"), temperature=celsius)
     parameters = json.loads(runner.path("parameters.json").read_text())
-    for block, values in noise_parameters(rerun, celsius + ZERO_C).items():
+    for block, values in noise.items():
         parameters[block].update(values)
     rerun.path("parameters.json").write_text(json.dumps(parameters, indent=1))
-    return model.load(rerun.path("parameters.json"))
+    return rerun.path("parameters.json")
+
+
+def model_record(parameters, stimulus, offset, peak, noise=None):
+    """One long record of the model, in a worker process of its own."""
+    return model.load(parameters).record(stimulus, offset, peak, noise=noise)
 
 
 def label(celsius):
@@ -500,45 +544,84 @@ def main(argv=None):
                         help="also write HD3 against amplitude and frequency")
     args = parser.parse_args(argv)
 
+    # The ngspice runs that do not wait on each other run at once, each in
+    # its own folder with one thread, and so do the model's long records,
+    # each in a process of its own. Every figure is the one of a serial run.
+    runs = concurrent.futures.ThreadPoolExecutor(WORKERS)
+    # one thread for each record process too; they inherit this at spawn
+    for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+        os.environ[name] = "1"
+    records = concurrent.futures.ProcessPoolExecutor(
+        WORKERS, mp_context=multiprocessing.get_context("spawn"))
     try:
         runner = Runner(environment("SIGNOFF_DIR"), environment("SIGNOFF_NETLIST"),
                         environment("SIGNOFF_HEADER"))
+        netlist, header = environment("SIGNOFF_NETLIST"), environment("SIGNOFF_HEADER")
         vdd = float(environment("SIGNOFF_VDD"))
         celsius = float(environment("SIGNOFF_TEMP"))
         noise_celsius = noise_temperature()
         tones = (TONE,) + tuple(tone for tone in SWEEP_TONES if args.sweep and tone != TONE)
-        figures = build_parameters(runner, vdd, tones, celsius + ZERO_C)
-        channel = model.load(runner.path("parameters.json"))
+        stimulus = model.Stimulus(TONE, PERIODS, RECORD_BITS, SETTLE)
+
+        # transistor runs that need no model: the hd3 row's condition, the
+        # channel's .noise at its offset, the follower's input sweeps and the
+        # block noise at the noise row's temperature
+        hd3_runner = Runner(runner.path("hd3"), netlist, header)
+        offset, peak = hd3_deck(hd3_runner)
+        hd3_run = runs.submit(channel_hd3, hd3_runner)
+        noise_run = runs.submit(transistor_noise, Runner(runner.path("channel_noise"),
+                                                         netlist, header), offset, stimulus)
+        follower_run = runs.submit(follower_parameters,
+                                   Runner(runner.path("buffer_input"), netlist, header), tones)
+        rerun = (runs.submit(noise_runs_at, runner, noise_celsius)
+                 if noise_celsius != celsius else None)
+        figures = build_parameters(runner, vdd, tones, celsius + ZERO_C,
+                                   followers=follower_run.result())
+        parameters = runner.path("parameters.json")
+
+        # the model's records: HD3 at the hd3 row's condition, at rest for
+        # the noise row, and with noise at the corner and the noise row's
+        # temperature for the dynamic range
+        hd3_record = records.submit(model_record, parameters, stimulus, offset, peak)
+        rest_record = records.submit(model_record, parameters, stimulus, offset, 0.0,
+                                     NOISE_SEED)
+        noisy_records = {celsius: records.submit(model_record, parameters, stimulus, offset,
+                                                 peak, NOISE_SEED)}
+        if rerun:
+            noisy_records[noise_celsius] = records.submit(
+                model_record, channel_at(runner, *rerun.result()), stimulus, offset, peak,
+                NOISE_SEED)
 
         # HD3 at the hd3 row's condition
-        transistors, offset, peak = channel_hd3(runner)
-        stimulus = model.Stimulus(TONE, PERIODS, RECORD_BITS, SETTLE)
-        record = channel.record(stimulus, offset, peak)
+        record = hd3_record.result()
         hd3_dbc, fundamental = model.third_harmonic(record, stimulus.periods)
+
+        # HD3 off the buffers' null, both at the same source amplitude
+        check_peak = peak * CHECK_VPP / (2 * fundamental)
+        check_run = runs.submit(channel_hd3, Runner(runner.path("hd3_check"), netlist, header),
+                                check_peak, 0.95 * CHECK_VPP)
+        check_record = records.submit(model_record, parameters, stimulus, offset, check_peak)
+
+        # one follower on its own
+        channel = model.load(parameters)
+        side_offset = float(np.mean(record)) / 2
+        buffer_transistor, buffer_model = buffer_check(
+            runner, channel.buffer, channel.core.vcm_out, side_offset, fundamental / 2)
+
+        transistors, _, _ = hd3_run.result()
         figures.update({
             "hd3_dbc": hd3_dbc,
             "hd3_transistor_dbc": transistors["hd3_dbc"],
             "hd3_error_db": abs(hd3_dbc - transistors["hd3_dbc"]),
             "out_vpp": 2 * fundamental,
-        })
-
-        # one follower on its own
-        side_offset = float(np.mean(record)) / 2
-        buffer_transistor, buffer_model = buffer_check(
-            runner, channel.buffer, channel.core.vcm_out, side_offset, fundamental / 2)
-        figures.update({
             "buffer_hd3_dbc": buffer_model,
             "buffer_transistor_hd3_dbc": buffer_transistor,
             "buffer_error_db": abs(buffer_model - buffer_transistor),
         })
 
-        # HD3 off the buffers' null, both at the same source amplitude
-        check_peak = peak * CHECK_VPP / (2 * fundamental)
-        check = Runner(runner.path("hd3_check"), environment("SIGNOFF_NETLIST"),
-                       environment("SIGNOFF_HEADER"))
-        check_transistors, _, _ = channel_hd3(check, check_peak, 0.95 * CHECK_VPP)
-        check_dbc, check_fundamental = model.third_harmonic(
-            channel.record(stimulus, offset, check_peak), stimulus.periods)
+        check_dbc, check_fundamental = model.third_harmonic(check_record.result(),
+                                                            stimulus.periods)
+        check_transistors, _, _ = check_run.result()
         name = f"{CHECK_VPP:g}".replace(".", "v")
         figures.update({
             f"hd3_{name}_dbc": check_dbc,
@@ -549,9 +632,8 @@ def main(argv=None):
         })
 
         # noise at the offset, tone off, against the transistors' .noise run
-        at_rest = channel.record(stimulus, offset, 0.0, noise=NOISE_SEED)
-        model_noise = math.sqrt(model.band_power(at_rest, stimulus, *NOISE_BAND))
-        transistor_output = transistor_noise(runner, offset, stimulus)
+        model_noise = math.sqrt(model.band_power(rest_record.result(), stimulus, *NOISE_BAND))
+        transistor_output = noise_run.result()
         figures.update({
             "noise_model_uvrms": 1e6 * model_noise / GAIN,
             "noise_transistor_uvrms": 1e6 * transistor_output / GAIN,
@@ -560,10 +642,8 @@ def main(argv=None):
 
         # dynamic range at the corner and at the noise row's temperature
         ranges = {}
-        for temperature in dict.fromkeys((celsius, noise_celsius)):
-            noisy_channel = channel if temperature == celsius else channel_at(runner,
-                                                                              temperature)
-            noisy = noisy_channel.record(stimulus, offset, peak, noise=NOISE_SEED)
+        for temperature, noisy_record in noisy_records.items():
+            noisy = noisy_record.result()
             ranges[temperature] = model.dynamic_range(noisy, stimulus, BAND, FULL_SCALE)
             figures[f"dr_{label(temperature)}_db"] = ranges[temperature]
             noise_rms = math.sqrt(model.band_power(noisy - record, stimulus, *NOISE_BAND))
@@ -572,10 +652,13 @@ def main(argv=None):
         figures["noise_uvrms"] = figures[f"noise_{label(celsius)}_uvrms"]
 
         if args.sweep:
-            sweep(channel, runner.folder, offset, peak)
+            sweep(parameters, runner.folder, offset, peak, records)
     except (ModelError, MeasureError, RawFileError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    finally:
+        runs.shutdown(cancel_futures=True)
+        records.shutdown(cancel_futures=True)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
