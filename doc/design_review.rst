@@ -38,7 +38,10 @@ and its status, are listed in the table below.
        rows at three DC points
      - Met on the schematic. gm within 9.3 % at every corner (section 2.1), HD3 at most
        -98.6 dBc, every pm row met. The hd3 run at 3.0 V and tt reads -95.7 dBc with the
-       offset and -98.0 dBc without it (RV8, crossings record, section 3)
+       offset and -98.0 dBc without it (RV8, crossings record, section 3). On the full-power
+       buffer of RV17 (commit 93e096f) the gm departs 9.4 % to 12.5 %, and the hd3 run at 3.0 V
+       reads -104.9 dBc and -106.8 dBc (crossings record, section 9); the gm flatness stands
+       pending (failure note 36)
    * - DR2
      - Opening only the wire from out to inn leaves the outer loops closed around the buffer, so
        the margin read there means nothing
@@ -286,7 +289,9 @@ and its status, are listed in the table below.
        rest current 831 uA. OTA Miller capacitors 37 um with Rz about 2 kOhm
      - Project rows hd3_band_edge (2 MHz, gating) and thd_band (1 MHz and 2 MHz), every corner
      - hd3_band_edge met at the five corners, worst -69.9 dBc at tt. thd_band met except 2 MHz
-       at slow_cold, -58.9 dBc, which stands pending with its attempts (section 2.7)
+       at slow_cold, -58.9 dBc, which stands pending with its attempts (section 2.7). The input
+       gm departs up to 12.5 % over the swing (``make dr1``), above the 10 % aimed at, and stands
+       pending (failure note 36)
    * - RV18
      - The slew row is read from steps and does not see the handover that a 2 MHz sine crosses
      - minor

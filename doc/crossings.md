@@ -8,6 +8,8 @@ channel bench the core (elbamp_ota and elbamp_cmfb) is its extracted layout with
 and the bias, network and buffer cells are schematics with estimated wire loads. The buffer_op
 and buffer_gm benches simulate one buffer schematic alone. Section 5 gives the commands and the
 configuration that made every figure of sections 1 to 4, and section 6 those of sections 6 and 7.
+Section 8 was run on commit fd4a048 and section 9 on commit 93e096f, both on the full-power
+circuits of commit 7d03e29.
 
 ## 1 Buffer cascode bias
 
@@ -394,3 +396,87 @@ The common-mode error reaches 24.5 mV at slow_cold with the mixer 0.3 V high (no
 Nine hd3_band runs (fast_hot_wcs at both tones, fast_cold_wcs at 1 MHz, slow_cold with the mixer 0.3 V high,
 tt with 8 uA and 12 uA) did not finish and were not repeated. None of these cases is mended, and
 they stand in `signoff/pending`.
+## 9 HD3 against frequency and amplitude on the full-power circuits
+
+Sections 2, 3 and 7 were run on the circuits before the full-power changes. `make hd3-sweep`
+(which runs `make hd3-frequency` first) was run again on commit 93e096f, whose circuits are those
+of commit 7d03e29 (the buffer's input stage at 1.5 times its former tails, the core redrawn with
+37 um Miller capacitors and 2 kOhm zeros), with the same decks, the core extracted and the other
+blocks schematics. The table gives the `hd3_band` figures at 2.05 Vpp with 50 mV of offset on
+50 pF: HD3, the THD (HD2 to HD5), and the worse buffer's own error (its input minus its output,
+peak) with that error's third harmonic in dBc of the same buffer's output fundamental.
+
+| Tone | HD3, tt | THD, tt | Buffer error, tt | HD3, slow_hot | THD, slow_hot | Buffer error, slow_hot |
+|---|---|---|---|---|---|---|
+| 100 kHz | -113.1 dBc | -106.9 dBc | 2.3 mV, -85.6 dBc | -108.8 dBc | -101.2 dBc | 3.1 mV, -74.2 dBc |
+| 200 kHz | -108.1 dBc | -99.3 dBc | 4.7 mV, -79.8 dBc | -101.9 dBc | -94.5 dBc | 6.3 mV, -68.1 dBc |
+| 500 kHz | -102.8 dBc | -84.8 dBc | 11.7 mV, -71.6 dBc | -90.0 dBc | -82.1 dBc | 15.7 mV, -60.0 dBc |
+| 1 MHz | -100.8 dBc | -73.1 dBc | 23.5 mV, -64.6 dBc | -81.8 dBc | -72.1 dBc | 31.5 mV, -53.9 dBc |
+| 1.5 MHz | -80.9 dBc | -66.2 dBc | 35.6 mV, -59.3 dBc | -82.5 dBc | -66.6 dBc | 47.5 mV, -50.9 dBc |
+| 2 MHz | -69.9 dBc | -60.8 dBc | 47.9 mV, -54.7 dBc | -72.4 dBc | -61.7 dBc | 64.0 mV, -48.6 dBc |
+
+At 200 kHz the band-edge deck gives the hd3 bench's figure within 0.05 dB at tt (-108.1 dBc against
+-108.0 dBc from `hd3_sweep` at 2.05 Vpp). HD3 at 2 MHz is 18.3 dB lower than in section 7 at tt
+and 23.9 dB lower at slow_hot, and every tone meets the hd3_band_edge limit at both corners. The
+THD at 2 MHz is set by HD2 at tt (-64.0 dBc) and by HD4 at slow_hot (-65.0 dBc), with HD3 5.9 dB
+and 7.3 dB below them. The buffer error grows in proportion to the tone, as a Miller current over
+a fixed gm does (2.3 mV at 100 kHz and 47.9 mV at 2 MHz at tt), and its third harmonic rises by
+30.9 dB over the same span at tt; at 2 MHz it stands 15.2 dB above the channel's HD3 at tt and
+23.8 dB above it at slow_hot.
+
+The amplitude sweep (`hd3_sweep`, `hd3_ota`, `buffer_gm` and `review/hd3_mechanism.py`, as in
+section 2) gives the tables below, at tt (loop factor -24.2 dB at 92 deg) and at slow_hot (loop
+factor -25.2 dB at 99 deg), with every figure in dBc of the channel fundamental.
+
+| Output | Channel HD3 | OTA outputs | Buffer error | Buffer error from gm | Buffer share | Remainder |
+|---|---|---|---|---|---|---|
+| 0.20 Vpp | -129.0 | -104.8 | -104.8 | -107.7 | -129.0 | reference |
+| 0.50 Vpp | -118.4 | -94.2 | -94.3 | -97.6 | -118.5 | -140.1 |
+| 0.80 Vpp | -116.1 | -93.0 | -93.2 | -95.1 | -117.4 | -128.7 |
+| 1.00 Vpp | -114.5 | -92.2 | -92.4 | -97.7 | -116.6 | -124.2 |
+| 1.30 Vpp | -111.4 | -88.3 | -88.6 | -107.1 | -112.7 | -118.9 |
+| 1.60 Vpp | -109.3 | -85.3 | -85.7 |  | -109.8 | -113.4 |
+| 2.05 Vpp | -108.0 | -90.5 | -91.7 |  | -115.9 | -108.1 |
+| 2.40 Vpp | -104.4 | -93.5 | -91.6 |  | -115.8 | -105.1 |
+| 2.70 Vpp | -101.7 | -85.5 | -84.4 |  | -108.6 | -102.8 |
+| 3.00 Vpp | -99.7 | -83.6 | -82.5 |  | -106.7 | -100.6 |
+
+| Output | Channel HD3 | OTA outputs | Buffer error | Buffer error from gm | Buffer share | Remainder |
+|---|---|---|---|---|---|---|
+| 0.20 Vpp | -131.5 | -106.2 | -106.3 | -103.8 | -131.5 | reference |
+| 0.50 Vpp | -121.9 | -95.4 | -95.6 | -91.5 | -120.8 | -133.9 |
+| 0.80 Vpp | -121.9 | -103.6 | -103.9 | -88.4 | -129.1 | -118.9 |
+| 1.00 Vpp | -111.6 | -95.3 | -94.5 | -89.0 | -119.7 | -113.1 |
+| 1.30 Vpp | -105.9 | -88.0 | -87.4 | -93.5 | -112.7 | -108.5 |
+| 1.61 Vpp | -104.3 | -88.6 | -87.7 | -106.6 | -112.9 | -106.0 |
+| 2.06 Vpp | -101.9 | -92.0 | -90.3 | -97.6 | -115.5 | -102.7 |
+| 2.41 Vpp | -99.2 | -94.2 | -92.0 |  | -117.2 | -99.9 |
+| 2.71 Vpp | -96.7 | -93.0 | -93.0 |  | -118.3 | -97.3 |
+| 3.01 Vpp | -94.0 | -89.6 | -91.8 |  | -117.0 | -94.6 |
+
+Channel HD3 follows the buffer share up to 1.6 Vpp at tt and up to 0.5 Vpp at slow_hot, and the
+remainder sets it above 2 Vpp at both corners, as in section 2. The buffer share no longer passes
+through a null at 2.05 Vpp at tt (-115.9 dBc against -124.6 dBc in section 2). The prediction from
+the gm curve departs from the buffer error read at the OTA outputs by up to 18.5 dB at tt (1.30 Vpp)
+and 18.9 dB at slow_hot (1.61 Vpp), because the gm curve of the present buffer has a step inside the
+swing (below). The prediction is printed and used for no figure.
+
+`buffer_gm` (`make dr1`) on the same commit gives the input gm of one buffer from 0.75 V to
+2.25 V. Below about 1.3 V only the P pair runs, on its own tail and the N tail moved 1:1.6 into
+it; from about 1.45 V to 2.0 V both pairs run on their own tails; above about 2.1 V only the N
+pair runs with the P tail moved 1:1.6 into it. The deviation is the largest departure from the
+value at 1.5 V, where the handover of the N switch leaves a bump.
+
+| Corner | gm at 1.5 V | Least gm | Greatest gm | Deviation |
+|---|---|---|---|---|
+| tt | 0.686 mS | 0.604 mS | 0.725 mS | 11.9 % |
+| slow_cold | 0.724 mS | 0.633 mS | 0.729 mS | 12.5 % |
+| slow_hot | 0.504 mS | 0.472 mS | 0.559 mS | 10.9 % |
+| fast_cold | 0.892 mS | 0.809 mS | 0.920 mS | 9.4 % |
+| fast_hot | 0.674 mS | 0.600 mS | 0.674 mS | 11.1 % |
+
+The P pair alone gives 9 % to 12 % less gm than both pairs, so the buffer misses the issue's
+aim of a gm within 10 % over the swing at four corners; failure note 36 gives the attempt with
+the former 1:1.4 and 1:2 moves. At 3.0 V and tt the hd3 bench gives HD3 -104.9 dBc with the
+50 mV offset (HD2 -100.5 dBc) and -106.8 dBc without it (HD2 -127.1 dBc, HD5 -102.0 dBc), 9.2 dB
+and 8.8 dB below the figures of section 3.

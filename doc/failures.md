@@ -310,3 +310,19 @@ resistor trades that against the gain margin on 10 pF. At Rz 10 um the ff, 3.0 V
 50.5 deg but fast_cold with wcs passives reads 9.6 dB of gain margin. At 10.5 um pm_buffer is
 52.1 deg at fast_hot and the gain margin 10.8 dB at fast_cold. Rz stays at 9.5 um, with which
 every corner meets both rows, and the two crossings stand in the pending list.
+
+## 36 Buffer input gm not flat over the swing with the 1:1.6 tail moves
+
+`make dr1` on commit 93e096f (buffer schematic alone) reads the input gm 9.4 % to 12.5 % from its
+value at 1.5 V over 0.75 V to 2.25 V, against the aim of 10 % at every corner. Below about 1.3 V
+only the P pair runs, on its tail and the N tail moved 1:1.6 into it, and its gm/Id is lower than
+the N pair's, so its gm is 9 % to 12 % below that of both pairs (crossings record, section 9).
+A copy of the buffer with the former 1:1.4 move into the N tail and 1:2 into the P tail (MNM3
+35/1 um, MPM3 50/1 um) reads 6.9 %, 15.0 %, 5.7 %, 8.3 % and 5.6 % at tt, slow_cold, slow_hot,
+fast_cold and fast_hot, because the bump of the N switch's handover at 1.5 V rises with the
+larger P move. In `hd3_band` at 2 MHz, 2.05 Vpp, 50 mV offset and 50 pF (scratch run in a
+worktree of the same commit) HD3 falls to -76.3 dBc, -69.6 dBc and -74.5 dBc at tt, slow_cold
+and slow_hot (from -69.9 dBc, -73.6 dBc and -72.4 dBc), but HD2 rises to -57.6 dBc at slow_hot
+and the THD reads -63.1 dBc, -56.8 dBc and -57.1 dBc (from -60.8 dBc, -58.9 dBc and -61.7 dBc in the design review, section 2.7),
+which would fail thd_band at slow_hot as well. The 1:1.6 moves stay, and the gm flatness stands
+in the pending list.
