@@ -39,6 +39,13 @@ Xcore vdd 0 sump sumn oap oan outp outn icore elbamp_core
 XCWoap oap  0     cparasitic C=50f
 XCWoan oan  0     cparasitic C=50f
 
+* At slow_hot (ss, 3.0 V, 85 C) gmin and source stepping and the transient
+* operating point all fail from the zero start (failure note 37), so the
+* loop's nodes start at mid-supply. The point found is the same: at tt the
+* runs agree within 2e-9 with and without this line.
+.nodeset v(oap)={vdd/2} v(oan)={vdd/2} v(sump)={vdd/2} v(sumn)={vdd/2}
++ v(outp)={vdd/2} v(outn)={vdd/2}
+
 .control
 op
 let vcm_out = (v(oap) + v(oan)) / 2

@@ -326,3 +326,13 @@ and slow_hot (from -69.9 dBc, -73.6 dBc and -72.4 dBc), but HD2 rises to -57.6 d
 and the THD reads -63.1 dBc, -56.8 dBc and -57.1 dBc (from -60.8 dBc, -58.9 dBc and -61.7 dBc in the design review, section 2.7),
 which would fail thd_band at slow_hot as well. The 1:1.6 moves stay, and the gm flatness stands
 in the pending list.
+
+## 37 Model block run without an operating point at slow_hot
+
+`make plots` on commit 147464e stopped in the `model_sweep` bench at slow_hot: the operating point
+of `benches/model/core_ac.sp` (the core alone, its loop closed for DC through resistors and
+inductors) failed in gmin stepping, source stepping and the transient operating point, with
+ngspice naming the node ibias. The same deck ran at tt, and no row runs the model bench at
+slow_hot, so CI did not see it. A `.nodeset` of the OTA outputs, the summing nodes and the sense
+inputs at vdd/2 gives the operating point at slow_hot, and at tt the gain, impedance and noise
+records agree within 2e-9 with and without it.
