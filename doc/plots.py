@@ -90,7 +90,8 @@ def read_model(folder, name, columns):
 def third_harmonic(folder):
     """Tone, output swing (Vpp) and HD3 (dBc) of one hd3 run, by the hd3 post."""
     options = argparse.Namespace(frequency=None, frequency_param="fsig",
-                                 min_vpp=SWEEP_MIN_VPP, offset_mv=None)
+                                 min_vpp=SWEEP_MIN_VPP, offset_mv=None,
+                                 buffer_error=False)
     try:
         frequency = deck_parameter(folder / RUN_DECK, "fsig")
         figures = bench_hd3(options, folder, lambda text: None)

@@ -163,31 +163,35 @@ against -85.8 dBc on the former circuits (commit 3173a08).
 ## 5 Typical curves
 
 Each picture is drawn by `doc/plots.py` from the run folders of `make plots`, `make hd3-sweep`
-and `make hd3-frequency`, with the drawn core extracted and the other blocks as schematics, and
-the model curves from the `model_sweep` bench. The transistor runs were made on the circuits of
-commit fbf8250, which the later commits leave unchanged, and the model curves on commit 11c9e21.
+and `make hd3-frequency`, with the drawn core extracted and the other blocks as schematics. The
+transistor runs were made on commit 93e096f and the model curves (`model_sweep`) on commit
+b4b4fb2, both on the circuits of commit 7d03e29.
 
 ![Gain and phase](plots/gain_phase.png)
 
-Gain and phase from the pins to the outputs on 50 pF at the five corners (`ac`). The -3 dB
-bandwidth is lowest at slow_hot (5.38 MHz).
+Gain and phase from the pins to the outputs on 50 pF at the five corners (`ac`). The gain is
+20.0 dB at every corner, and the -3 dB bandwidth is lowest at slow_hot (5.63 MHz) and highest at
+fast_cold (9.78 MHz).
 
 ![HD3 against amplitude](plots/hd3_amplitude.png)
 
-HD3 at 200 kHz against the output swing with 50 mV of offset, transistors at tt and slow_hot
-(`hd3_sweep`) and the model at tt. Below about 1 Vpp HD3 follows a cubic law (-135.1 dBc at
-0.2 Vpp and -118.8 dBc at 0.5 Vpp at tt), and above it the model places it in the buffers' input-pair
-handover and the OTA's second stages, which together give at tt a shallow dip near 2 Vpp
-(-107.5 dBc) between -103.9 dBc at 1.3 Vpp and -100.0 dBc at 3.0 Vpp. The model is within 1.2 dB of the
-transistors at every amplitude from 0.2 Vpp to 3.0 Vpp at tt.
+HD3 at 200 kHz against the output swing with 50 mV of offset, transistors (`hd3_sweep`) and the
+model at tt and slow_hot. At tt HD3 rises from -129.0 dBc at 0.2 Vpp to -108.0 dBc at 2.05 Vpp and
+-99.7 dBc at 3.0 Vpp, and at slow_hot from -131.5 dBc to -101.9 dBc and -94.0 dBc. Up to about
+1.6 Vpp at tt the buffers' own error sets it, and above 2 Vpp a smoother part from the buffers'
+input capacitance on the OTA outputs and from the core (crossings record, section 9). The model is
+within 1.7 dB of the transistors from 0.5 Vpp to 3.0 Vpp at tt (4.3 dB at 0.2 Vpp, near the
+bench's floor) and within 2.1 dB at every amplitude at slow_hot.
 
 ![HD3 against frequency](plots/hd3_frequency.png)
 
-HD3 at 2.05 Vpp with 50 mV of offset against the tone frequency at tt and slow_hot (`hd3_band`)
-and from the model at tt. HD3 rises from -112.2 dBc at 100 kHz to -76.2 dBc at 1 MHz at tt, and
-by about 25 dB an octave above 1 MHz, to -51.6 dBc at 2 MHz (`doc/crossings.md`, section 7).
-The model follows the transistors within 0.2 dB at 100 kHz and 200 kHz, but reads -89.1 dBc at
-1 MHz against -76.2 dBc, so the part that sets HD3 towards the band edge is not in the model.
+HD3 at 2.05 Vpp with 50 mV of offset against the tone frequency at tt and slow_hot (`hd3_band`),
+and from the model to 1 MHz. At tt HD3 rises from -113.1 dBc at 100 kHz to -100.8 dBc at 1 MHz and
+-69.9 dBc at 2 MHz, and at slow_hot from -108.8 dBc to -81.8 dBc and -72.4 dBc; every tone meets
+-66 dBc. The THD (HD2 to HD5) at 2 MHz is -60.8 dBc at tt and -61.7 dBc at slow_hot, set by HD2 and
+HD4 (crossings record, section 9). The model follows the transistors within 0.9 dB at tt and
+1.8 dB at slow_hot at 100 kHz and 200 kHz, and reads 3.2 dB and 2.5 dB higher at 1 MHz. Its sweep
+stops at 1 MHz, since its buffer is quasi-static; the band edge is the model issue's work.
 
 ![Input noise](plots/noise.png)
 
@@ -197,13 +201,15 @@ Input-referred noise density with the pins driven from zero impedance, at tt and
 ![Return ratios](plots/return_ratio.png)
 
 Return ratios of the differential, common-mode and buffer loops at tt with 10 pF and 50 pF and no
-input offset (`stb_differential`, `stb_common_mode`, `stb_buffer`, buffer p side).
+input offset (`stb_differential`, `stb_common_mode`, `stb_buffer`, buffer p side). The phase
+margins read 77.6 deg and 75.1 deg (differential), 76.9 deg and 76.8 deg (common mode), and
+85.7 deg and 57.6 deg (buffer) at 10 pF and 50 pF.
 
 ![Step response](plots/step.png)
 
 Response to a 0.2 V differential step at the pins (2 V at the output) through the mixer source on
-50 pF at tt (`step`). The slower edge slews at 24.1 V/us from 10 % to 90 % of the step and
-settles to 1 % in 198 ns.
+50 pF at tt (`step`). The slower edge slews at 34.6 V/us from 10 % to 90 % of the step and
+settles to 1 % in 112 ns.
 
 ## 6 Channel model
 
