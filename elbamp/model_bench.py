@@ -498,12 +498,14 @@ def noise_temperature(path=LIMITS):
 def build_parameters(runner, vdd, tones, kelvin, followers=None):
     """Every block's parameters into parameters.json.
 
-    followers, if given, is the follower_parameters result of a run in
-    another folder, so that buffer_input.sp can run beside the core's decks.
+    followers, if given, returns the follower_parameters result of a run in
+    another folder when called (a future's result method), so that
+    buffer_input.sp runs beside the core's decks and is waited for only
+    when the drive needs it.
     """
     core, core_figures = core_parameters(runner)
     network = network_parameters(runner, core["vcm_in"], core["vcm_out"], kelvin)
-    follower, residuals = followers if followers else follower_parameters(runner, tones)
+    follower, residuals = followers() if followers else follower_parameters(runner, tones)
     buffer, buffer_figures = drive_parameters(runner, follower, residuals)
     parameters = {"vdd": vdd, "network": network, "core": core, "buffer": buffer}
     runner.path("parameters.json").write_text(json.dumps(parameters, indent=1))
@@ -576,7 +578,7 @@ def main(argv=None):
         rerun = (runs.submit(noise_runs_at, runner, noise_celsius)
                  if noise_celsius != celsius else None)
         figures = build_parameters(runner, vdd, tones, celsius + ZERO_C,
-                                   followers=follower_run.result())
+                                   followers=follower_run.result)
         parameters = runner.path("parameters.json")
 
         # the model's records: HD3 at the hd3 row's condition, at rest for
