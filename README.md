@@ -183,7 +183,8 @@ The files of the project are laid out as below.
 lock. Of the project's rows, THD at 2 MHz misses -60 dBc at slow_cold (-58.9 dBc) and stands in
 `signoff/pending` with three recorded attempts. Two planted faults are listed misses. The pending
 list also holds the crossings of `make crossings-band` that miss a row, the common-mode error with
-mismatch, and the stated start of the loop benches at the mixer's common-mode crossing. Only
+mismatch, the buffer's input gm flatness (up to 12.5 % against 10 % aimed at), and the stated
+start of the loop benches at the mixer's common-mode crossing. Only
 SIGNOFF PASS is signed off, so the channel is not signed off while they stand. The verdict holds
 for the netlists that the configuration simulates, which are the extracted core and the
 schematics of the bias block, the buffers and the network with estimated wire loads.
