@@ -194,4 +194,4 @@ plots: netlists venv layout
 	$(DATASHEET) step --corner tt --out $(PLOTS)/step
 	$(DATASHEET) model_sweep --corner tt,slow_hot --out $(MODEL)
 	$(RUN) PYTHONPATH=. python3 doc/plots.py --runs $(PLOTS) --sweep build/hd3_sweep/channel \
-	    --frequency build/hd3_frequency --model $(MODEL)/spec/model_sweep --out doc/plots
+	    --frequency build/hd3_frequency --model $(MODEL) --out doc/plots

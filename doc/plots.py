@@ -56,14 +56,6 @@ def run_folders(root, bench, prefix):
     return folders
 
 
-def model_folder(root, corner):
-    """The model_sweep bench's run folder at one corner."""
-    folder = root / corner
-    if not folder.is_dir():
-        raise MeasureError(f"model run folder {folder} is missing")
-    return folder
-
-
 def read_model(folder, name, columns):
     path = folder / name
     if not path.is_file():
@@ -241,7 +233,7 @@ def load_amplitude(sweep, model):
     if len(tones) != 1:
         raise MeasureError(f"the amplitude sweep under {sweep} holds more than one tone")
     for corner in SWEEP:
-        curves[f"model, {corner}"] = read_model(model_folder(model, corner),
+        curves[f"model, {corner}"] = read_model(run_folder(model, "model_sweep", corner),
                                                 "model_hd3_amplitude.csv", ("vpp", "hd3_dbc"))
     return tones.pop(), curves
 
@@ -278,7 +270,7 @@ def load_frequency(runs, model):
         frequency, _, hd3 = np.array(sorted(points)).T
         curves[corner] = (frequency, hd3)
     for corner in SWEEP:
-        curves[f"model, {corner}"] = read_model(model_folder(model, corner),
+        curves[f"model, {corner}"] = read_model(run_folder(model, "model_sweep", corner),
                                                 "model_hd3_frequency.csv",
                                                 ("frequency_hz", "hd3_dbc"))
     return curves
@@ -317,8 +309,8 @@ def main(argv=None):
     parser.add_argument("--frequency", type=Path, default=Path("build/hd3_frequency"),
                         help="HD3 frequency sweep of make hd3-frequency")
     parser.add_argument("--model", type=Path, required=True,
-                        help="model_sweep bench folder, with one run folder a corner of "
-                             "model_hd3_amplitude.csv and model_hd3_frequency.csv")
+                        help="output folder of the model_sweep bench, with one run folder a "
+                             "corner of model_hd3_amplitude.csv and model_hd3_frequency.csv")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"),
                         help="folder of the PNG files (default doc/plots)")
     args = parser.parse_args(argv)

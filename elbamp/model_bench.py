@@ -419,14 +419,18 @@ def hd3_deck(runner, peak=None):
             post.deck_parameter(runner.path("run.sp"), "vpeak"))
 
 
-def channel_hd3(runner, peak=None, min_vpp=2.0):
-    """The hd3 bench's own deck and figures, on the netlists of this run."""
-    offset, used_peak = hd3_deck(runner, peak)
+def run_hd3(runner, min_vpp=2.0):
+    """Run the deck that hd3_deck wrote and return the hd3 bench's figures."""
     runner.deck("run", runner.path("run.sp").read_text())
     options = argparse.Namespace(frequency=TONE, frequency_param=None, min_vpp=min_vpp,
                                  offset_mv=None, buffer_error=False)
-    figures = post.bench_hd3(options, runner.folder, lambda text: None)
-    return figures, offset, used_peak
+    return post.bench_hd3(options, runner.folder, lambda text: None)
+
+
+def channel_hd3(runner, peak=None, min_vpp=2.0):
+    """The hd3 bench's own deck and figures, on the netlists of this run."""
+    hd3_deck(runner, peak)
+    return run_hd3(runner, min_vpp)
 
 
 def transistor_noise(runner, offset, stimulus):
@@ -495,17 +499,17 @@ def noise_temperature(path=LIMITS):
                          f"({error!r})") from None
 
 
-def build_parameters(runner, vdd, tones, kelvin, followers=None):
+def build_parameters(runner, vdd, kelvin, followers):
     """Every block's parameters into parameters.json.
 
-    followers, if given, returns the follower_parameters result of a run in
-    another folder when called (a future's result method), so that
-    buffer_input.sp runs beside the core's decks and is waited for only
-    when the drive needs it.
+    followers returns the follower_parameters result of a run in another
+    folder when called (a future's result method), so that buffer_input.sp
+    runs beside the core's decks and is waited for only when the drive
+    needs it.
     """
     core, core_figures = core_parameters(runner)
     network = network_parameters(runner, core["vcm_in"], core["vcm_out"], kelvin)
-    follower, residuals = followers() if followers else follower_parameters(runner, tones)
+    follower, residuals = followers()
     buffer, buffer_figures = drive_parameters(runner, follower, residuals)
     parameters = {"vdd": vdd, "network": network, "core": core, "buffer": buffer}
     runner.path("parameters.json").write_text(json.dumps(parameters, indent=1))
@@ -570,15 +574,14 @@ def main(argv=None):
         # block noise at the noise row's temperature
         hd3_runner = Runner(runner.path("hd3"), netlist, header)
         offset, peak = hd3_deck(hd3_runner)
-        hd3_run = runs.submit(channel_hd3, hd3_runner)
+        hd3_run = runs.submit(run_hd3, hd3_runner)
         noise_run = runs.submit(transistor_noise, Runner(runner.path("channel_noise"),
                                                          netlist, header), offset, stimulus)
         follower_run = runs.submit(follower_parameters,
                                    Runner(runner.path("buffer_input"), netlist, header), tones)
         rerun = (runs.submit(noise_runs_at, runner, noise_celsius)
                  if noise_celsius != celsius else None)
-        figures = build_parameters(runner, vdd, tones, celsius + ZERO_C,
-                                   followers=follower_run.result)
+        figures = build_parameters(runner, vdd, celsius + ZERO_C, follower_run.result)
         parameters = runner.path("parameters.json")
 
         # the model's records: HD3 at the hd3 row's condition, at rest for
@@ -610,7 +613,7 @@ def main(argv=None):
         buffer_transistor, buffer_model = buffer_check(
             runner, channel.buffer, channel.core.vcm_out, side_offset, fundamental / 2)
 
-        transistors, _, _ = hd3_run.result()
+        transistors = hd3_run.result()
         figures.update({
             "hd3_dbc": hd3_dbc,
             "hd3_transistor_dbc": transistors["hd3_dbc"],
@@ -623,7 +626,7 @@ def main(argv=None):
 
         check_dbc, check_fundamental = model.third_harmonic(check_record.result(),
                                                             stimulus.periods)
-        check_transistors, _, _ = check_run.result()
+        check_transistors = check_run.result()
         name = f"{CHECK_VPP:g}".replace(".", "v")
         figures.update({
             f"hd3_{name}_dbc": check_dbc,
