@@ -4,7 +4,9 @@
 
 CELLS    = elbamp_bias elbamp_ota elbamp_cmfb elbamp_core elbamp_buffer elbamp_network
 CONFIGS  = $(wildcard signoff/*.toml)
-XSCHEM   = xschem -n -s -q -x --rcfile xschem/xschemrc -o build \
+# xschem finds the cells' symbols from the PWD of its environment and exits
+# 10 on the core when make is started without one (env -i), so it is given.
+XSCHEM   = PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc -o build \
            --tcl 'set top_is_subckt 1; set undo_type memory'
 NETLISTS = $(CELLS:%=build/%.spice)
 
