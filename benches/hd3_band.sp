@@ -29,15 +29,16 @@ Cn    outn  0     50p
 
 * The closed-loop gain falls towards the band edge, so a first run reads
 * the output swing over one period after 2 us and the source is scaled to
-* 2.05 Vpp before the record is made. The record holds 20 us after 4 us of
-* settling at 1 ns a sample, a whole number of periods of every multiple of
-* 50 kHz. Each buffer's error, its input minus its output, is written beside
-* it.
+* 2.05 Vpp before the record is made. The record holds 10 us after 4 us of
+* settling, a whole number of periods of every multiple of 100 kHz, at 500
+* samples a period of the tone (1 ns at 2 MHz). Each buffer's error, its
+* input minus its output, is written beside it.
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
 .control
 save v(outp) v(outn) v(inp) v(inn) v(xdut.oap) v(xdut.oan)
+let step = 1 / (500 * @vsp[sin][2])
 let level_stop = 2u + 1 / @vsp[sin][2]
-tran 1n $&level_stop 2u 1n
+tran $&step $&level_stop 2u $&step
 let vout = v(outp) - v(outn)
 meas tran level_high max vout
 meas tran level_low  min vout
@@ -45,7 +46,7 @@ let level_peak = @vsp[sin][1] * 2.05 / (level_high - level_low)
 alterparam vpeak = $&level_peak
 reset
 
-tran 1n 24u 4u 1n
+tran $&step 14u 4u $&step
 let vout = v(outp) - v(outn)
 let vin  = v(inp) - v(inn)
 let errp = v(xdut.oap) - v(outp)
