@@ -37,11 +37,13 @@ GAIN        = 10.0
 ZERO_C      = 273.15
 LIMITS      = ROOT / "signoff" / "elbamp.limits.toml"
 CHECK_VPP   = 1.3          # second agreement figure, off the buffers' HD3 null
+HD3_VPP     = 2.05         # V, the hd3 bench's output swing at its own vpeak
 FIT_BAND    = (100.0, 300e6)
 OSDI        = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 ROW         = re.compile(r"^row\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 PRINTED     = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
-WORKERS     = 4            # ngspice runs or model records at once, one thread each
+WORKERS     = 4            # ngspice runs at once, one thread each
+RECORDS     = 5            # model records at once, one process each: every record of a run
 INPUT_STEP  = 0.01         # V between the rows of buffer_input.sp
 GATE_STEP   = 1e-3         # V, second-stage gate step of core_output.sp
 
@@ -558,7 +560,7 @@ def main(argv=None):
     for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
         os.environ[name] = "1"
     records = concurrent.futures.ProcessPoolExecutor(
-        WORKERS, mp_context=multiprocessing.get_context("spawn"))
+        RECORDS, mp_context=multiprocessing.get_context("spawn"))
     try:
         runner = Runner(environment("SIGNOFF_DIR"), environment("SIGNOFF_NETLIST"),
                         environment("SIGNOFF_HEADER"))
@@ -575,6 +577,11 @@ def main(argv=None):
         hd3_runner = Runner(runner.path("hd3"), netlist, header)
         offset, peak = hd3_deck(hd3_runner)
         hd3_run = runs.submit(run_hd3, hd3_runner)
+        # HD3 off the buffers' null: the hd3 bench's source scaled from its
+        # 2.05 Vpp to CHECK_VPP, the same peak in the transistors and the model
+        check_peak = peak * CHECK_VPP / HD3_VPP
+        check_run = runs.submit(channel_hd3, Runner(runner.path("hd3_check"), netlist, header),
+                                check_peak, 0.95 * CHECK_VPP)
         noise_run = runs.submit(transistor_noise, Runner(runner.path("channel_noise"),
                                                          netlist, header), offset, stimulus)
         follower_run = runs.submit(follower_parameters,
@@ -592,6 +599,7 @@ def main(argv=None):
                                      NOISE_SEED)
         noisy_records = {celsius: records.submit(model_record, parameters, stimulus, offset,
                                                  peak, NOISE_SEED)}
+        check_record = records.submit(model_record, parameters, stimulus, offset, check_peak)
         if rerun:
             noisy_records[noise_celsius] = records.submit(
                 model_record, channel_at(runner, *rerun.result()), stimulus, offset, peak,
@@ -600,12 +608,6 @@ def main(argv=None):
         # HD3 at the hd3 row's condition
         record = hd3_record.result()
         hd3_dbc, fundamental = model.third_harmonic(record, stimulus.periods)
-
-        # HD3 off the buffers' null, both at the same source amplitude
-        check_peak = peak * CHECK_VPP / (2 * fundamental)
-        check_run = runs.submit(channel_hd3, Runner(runner.path("hd3_check"), netlist, header),
-                                check_peak, 0.95 * CHECK_VPP)
-        check_record = records.submit(model_record, parameters, stimulus, offset, check_peak)
 
         # one follower on its own
         channel = model.load(parameters)
