@@ -64,10 +64,20 @@ layout-png: layout
 sim: netlists venv layout
 	$(RUN) signoff sim signoff/elbamp.toml tran --corner tt
 
-# the test command of the README
+# The test command of the README. The tests and each configuration's signoff
+# run go at once, and each prints its output as a whole when it ends (make's
+# output sync). The command fails if any of them fails.
+SIGNOFF_RUNS = $(patsubst signoff/%.toml,test-%,$(filter-out %.limits.toml,$(CONFIGS)))
+.PHONY: test-pytest $(SIGNOFF_RUNS)
+
 test: netlists venv layout
+	$(MAKE) --no-print-directory -k -j --output-sync=target test-pytest $(SIGNOFF_RUNS)
+
+test-pytest:
 	$(RUN) python3 -m pytest -q tests
-	for config in $(filter-out %.limits.toml,$(CONFIGS)); do $(RUN) signoff run $$config || exit 1; done
+
+$(SIGNOFF_RUNS): test-%:
+	$(RUN) signoff run signoff/$*.toml
 
 # review runs outside CI, recorded in doc/design_review.rst
 dr1: netlists venv layout
