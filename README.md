@@ -130,7 +130,8 @@ HD3 against frequency, and the present circuits' full-power crossings, are recor
 
 Two commands serve the design. The first runs the channel's transient bench at typical and prints
 its figures, and the second is the test command, which runs the pytest cases of the measurement
-package and then `signoff run` on each configuration in `signoff/`.
+package and `signoff run` on each configuration in `signoff/`, all at once, and prints the output
+of each as a whole when it ends.
 
 ```
 make sim
