@@ -76,7 +76,7 @@ The table gives each row of the specification and of the project with its limit,
 and the worst figure over the five corners (tt at 3.3 V and 27 C, slow_cold and slow_hot at ss,
 3.0 V, -40 C and 85 C with wcs passives, fast_cold and fast_hot at ff, 3.6 V, -40 C and 85 C
 with bcs passives). Every figure comes from one run of `signoff run signoff/elbamp.toml` on
-commit 9afbe85 (the `.ci/run` of a fresh clone), in which the core is its extracted layout with
+commit b5f9f49 (the `.ci/run` of a fresh clone), in which the core is its extracted layout with
 capacitance only and the bias, buffers and network are schematics with estimated wire loads.
 signoff labels such a row "met on the schematic" because not every block is extracted. The
 offset row, which the specification gives on the schematic, is run with the extracted core too.
@@ -180,7 +180,7 @@ The files of the project are laid out as below.
 ## 7 Sign-off verdict
 
 `signoff run signoff/elbamp.toml` ends with SIGNOFF OPEN (`.ci/run` of a fresh clone of commit
-9afbe85). Every row of the specification is met at its corners and the locked tables equal the
+b5f9f49, 26.2 minutes on 8 cores). Every row of the specification is met at its corners and the locked tables equal the
 lock. Of the project's rows, THD at 2 MHz misses -60 dBc at slow_cold (-58.9 dBc) and stands in
 `signoff/pending` with three recorded attempts. Two planted faults are listed misses. The pending
 list also holds the crossings of `make crossings-band` that miss a row, the common-mode error with

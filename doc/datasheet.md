@@ -65,7 +65,7 @@ of section 8 add the passives crossed against the transistors.
 ### 4.1 Rows of the specification
 
 The table gives every row of the specification at the five corners. The transistor figures come
-from `signoff run signoff/elbamp.toml` on commit 9afbe85 (the `.ci/run` of a fresh clone), in
+from `signoff run signoff/elbamp.toml` on commit b5f9f49 (the `.ci/run` of a fresh clone), in
 which the core is its extracted layout with capacitance only and the bias block, buffers and
 network are schematics with estimated wire loads (the column "Netlist" calls this "extracted
 core"). The model rows come from the `model` bench of the same run, at tt only, where the
@@ -105,7 +105,9 @@ misses (section 6).
 
 The rows below are the project's own, beyond the specification, from the same run. HD3 at 1 MHz
 and 2 MHz is taken at 2.05 Vpp with the source scaled by a first run to make up for the
-closed-loop roll-off (`hd3_band`), and THD sums HD2 to HD5. The buffer error is that of the worse
+closed-loop roll-off (`hd3_band`), and THD sums HD2 to HD5. Its record holds 10 us at 500
+samples a period of the tone. The former record of 20 us at 1 ns (commit 692076c) read within
+0.03 dB of it at every corner and both tones. The buffer error is that of the worse
 buffer at 2 MHz, its input minus its output, and its third harmonic is given against the same
 buffer's output. The buffer loop's gain margin is the least over every -180 deg crossing below
 unity, the three DC points, both sides and both loads. The slew rate is the least of eight edges,
@@ -115,7 +117,7 @@ minus vdd/2 with the 50 mV offset, at the end of a 20 us transient (`cm_error`).
 
 | Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| HD3, 1 MHz, 2.05 Vpp, 50 mV offset, 50 pF | at most -66 dBc | -100.8 dBc | -80.2 dBc | -81.8 dBc | -84.9 dBc | -85.2 dBc | extracted core |
+| HD3, 1 MHz, 2.05 Vpp, 50 mV offset, 50 pF | at most -66 dBc | -100.8 dBc | -80.2 dBc | -81.8 dBc | -85.0 dBc | -85.1 dBc | extracted core |
 | HD3, 2 MHz, same condition | at most -66 dBc | -69.9 dBc | -73.6 dBc | -72.4 dBc | -74.3 dBc | -76.6 dBc | extracted core |
 | THD, 1 MHz, same condition | at most -60 dBc | -73.1 dBc | -70.5 dBc | -72.1 dBc | -79.7 dBc | -73.3 dBc | extracted core |
 | THD, 2 MHz, same condition | at most -60 dBc | -60.8 dBc | **-58.9 dBc** | -61.7 dBc | -68.0 dBc | -62.0 dBc | extracted core |
@@ -220,10 +222,10 @@ each against the transistor run of the same netlists.
 
 | Figure | Model | Transistors | Difference |
 |---|---|---|---|
-| HD3 at the hd3 row's condition (2.05 Vpp, 200 kHz) | -107.40 dBc | -107.54 dBc | 0.13 dB |
-| HD3 at 1.3 Vpp, 200 kHz | -103.65 dBc | -103.86 dBc | 0.21 dB |
-| One buffer alone on 50 pF at 200 kHz, HD3 | -87.06 dBc | -87.46 dBc | 0.41 dB |
-| Input noise, 10 kHz to 2 MHz, mixer source in place, 27 C | 15.23 uVrms | 15.33 uVrms | 0.05 dB |
+| HD3 at the hd3 row's condition (2.05 Vpp, 200 kHz) | -109.03 dBc | -108.04 dBc | 0.99 dB |
+| HD3 at 1.30 Vpp, 200 kHz | -112.18 dBc | -111.36 dBc | 0.82 dB |
+| One buffer alone on 50 pF at 200 kHz, HD3 | -80.37 dBc | -79.93 dBc | 0.44 dB |
+| Input noise, 10 kHz to 2 MHz, mixer source in place, 27 C | 15.22 uVrms | 15.30 uVrms | 0.05 dB |
 
 The dynamic range over 2 MHz referred to 2 Vpp is 73.2 dB at 27 C and 72.3 dB at 85 C, the
 noise row's temperature, where the model takes its noise densities from the same block runs
@@ -241,7 +243,7 @@ the transistors read -59.8 dBc at tt and the model -69.8 dBc.
 
 There is no offset calibration, and every offset figure is untrimmed. The 50 mV of input offset
 that the mixer leaves is amplified with the signal to 0.5 V at the output, and the channel keeps
-its swing and its HD3 with it. The channel's own input offset has a sigma of 0.45 mV over 30
+its swing and its HD3 with it. The channel's own input offset has a sigma of 0.42 mV over 30
 fixed-seed mismatch samples at tt (`offset`), against the limit of 2 mV. The input pair is drawn
 as a common-centroid array with dummies, and the first-stage loads are interdigitated.
 

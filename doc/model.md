@@ -90,19 +90,26 @@ divided by the nominal gain of 10.
 ## 2 Checks against the transistors
 
 Every check is a transistor run at tt with the drawn core extracted and the other blocks as
-schematics. The table gives the rows of the `model` bench, from `signoff sim signoff/elbamp.toml
-model --corner tt` on commit 135485a, on the circuit with the 160 uA first stage and the widened
-buffer.
+schematics. The table gives the figures of the `model` bench in the `.ci/run` of a fresh clone of
+commit b5f9f49, on the present circuits (buffer tails of 37.5 uA).
 
 | Check | Transistors | Model | Difference | Figure |
 |---|---|---|---|---|
-| One buffer at 200 kHz on 50 pF, 1.94 V plus 0.514 V peak | -87.46 dBc | -87.06 dBc | 0.41 dB | `buffer_error_db` |
-| Channel at 1.3 Vpp | -103.86 dBc | -103.65 dBc | 0.21 dB | `hd3_error_1v3_db` |
-| Channel at 2.05 Vpp, the hd3 row's condition | -107.53 dBc | -107.40 dBc | 0.13 dB | `hd3_error_db` |
+| One buffer at 200 kHz on 50 pF | -79.93 dBc | -80.37 dBc | 0.44 dB | `buffer_error_db` |
+| Channel at 1.30 Vpp | -111.36 dBc | -112.18 dBc | 0.82 dB | `hd3_error_1v3_db` |
+| Channel at 2.05 Vpp, the hd3 row's condition | -108.04 dBc | -109.03 dBc | 0.99 dB | `hd3_error_db` |
 
-The 1.3 Vpp row is `benches/hd3.sp` with vpeak set by the bench to the source peak that gives
-1.3 Vpp in the model's clean record, and the model runs the same peak. The amplitude sweep below
-sets the model beside the `hd3_sweep` runs of `review/crossings.toml` at tt. The model's figures
+The 1.30 Vpp row is `benches/hd3.sp` with its source peak scaled by 1.3/2.05 from the bench's own,
+and the model runs the same peak. They read 1.302 Vpp and 1.303 Vpp at tt. The scale is fixed, so the
+transistor run does not wait for the model's record. Before commit e133d0d the peak was the one
+that gave 1.300 Vpp in the model's clean record, and the difference read 0.83 dB (commit
+692076c).
+
+The rest of this section is from `signoff sim signoff/elbamp.toml model --corner tt` on commit
+135485a, on the former circuit with the 160 uA first stage and the widened buffer, where the
+three checks read -87.46/-87.06 dBc (0.41 dB), -103.86/-103.65 dBc (0.21 dB) and -107.53/-107.40
+dBc (0.13 dB). The amplitude sweep below sets the model beside the `hd3_sweep` runs of
+`review/crossings.toml` at tt. The model's figures
 come from records of 4096 samples over 31 periods on the parameters of the bench's run, which
 read within 0.3 dB of the bench's long record at 2.05 Vpp.
 
