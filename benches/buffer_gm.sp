@@ -15,7 +15,7 @@ Iref  iref  0     {ibias}
 Vin   inp   0     dc 1.5 ac 1
 Lfb   out   inn   1k
 Cac   inn   0     1
-Xdut  vdd 0 inp inn out iref elbamp_buffer
+Xdut  vdd 0 inp inn out iref vdd 0 elbamp_buffer
 Cload out   0     50p
 
 * The switch mirrors carry no current over part of the sweep and leave their

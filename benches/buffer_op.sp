@@ -15,7 +15,7 @@ Iref  iref  0     {ibias}
 Vin   inp   0     dc {vdd/2} ac 1
 Lfb   out   inn   1e9
 Cac   inn   0     1
-Xdut  vdd 0 inp inn out iref elbamp_buffer
+Xdut  vdd 0 inp inn out iref vdd 0 elbamp_buffer
 Cload out   0     50p
 
 .options rshunt=1e12

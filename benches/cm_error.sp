@@ -21,7 +21,7 @@ Xmp   srcp  inp   0 mixer
 Xmn   srcn  inn   0 mixer
 
 * channel and loads
-Xdut  vdd 0 inp inn outp outn ibias elbamp
+Xdut  vdd 0 inp inn outp outn ibias vdd elbamp
 Cp    outp  0     50p
 Cn    outn  0     50p
 

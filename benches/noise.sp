@@ -19,7 +19,7 @@ Vsp   inp   vcm   dc {vpin/2} ac 1
 Vsn   inn   vcm   dc {-vpin/2}
 
 * channel and loads
-Xdut  vdd 0 inp inn outp outn ibias elbamp
+Xdut  vdd 0 inp inn outp outn ibias vdd elbamp
 Cp    outp  0     50p
 Cn    outn  0     50p
 

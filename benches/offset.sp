@@ -15,7 +15,7 @@ Vinp  inp   0     {vdd/2}
 Vinn  inn   0     {vdd/2}
 
 * channel and loads
-Xdut  vdd 0 inp inn outp outn ibias elbamp
+Xdut  vdd 0 inp inn outp outn ibias vdd elbamp
 Cp    outp  0     50p
 Cn    outn  0     50p
 

@@ -23,11 +23,11 @@ Xmp   srcp  inp   0 mixer
 Xmn   srcn  inn   0 mixer
 
 * The channel as elbamp_open wires it, with each block on its own supply.
-Xbias    0 ibias icore ibufp ibufn                     elbamp_bias
-Xnetwork inp inn sump sumn outp outn 0                 elbamp_network
-Xcore    vddcore 0 sump sumn oap oan outp outn icore   elbamp_core
-Xbufp    vddbufp 0 oap outp outp ibufp                 elbamp_buffer
-Xbufn    vddbufn 0 oan outn outn ibufn                 elbamp_buffer
+Xbias    vdd 0 ibias icore ibufp ibufn vdd enb                 elbamp_bias
+Xnetwork inp inn sump sumn outp outn 0                         elbamp_network
+Xcore    vddcore 0 sump sumn oap oan outp outn icore vddcore enb elbamp_core
+Xbufp    vddbufp 0 oap outp outp ibufp vddbufp enb             elbamp_buffer
+Xbufn    vddbufn 0 oan outn outn ibufn vddbufn enb             elbamp_buffer
 XCWoap   oap  0 cparasitic C=50f
 XCWoan   oan  0 cparasitic C=50f
 XCWoutp  outp 0 cparasitic C=30f

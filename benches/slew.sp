@@ -29,7 +29,7 @@ Vsn    srcn  vcm   pulse({-voff/2+vstep/4} {-voff/2-vstep/4} 2u {edge} {edge} 4u
 Xmp    srcp  inp   0 mixer
 Xmn    srcn  inn   0 mixer
 
-Xdut   vdd 0 inp inn outp outn ibias elbamp
+Xdut   vdd 0 inp inn outp outn ibias vdd elbamp
 Cp     outp  0     50p
 Cn     outn  0     50p
 
@@ -45,8 +45,8 @@ Vdrive drive 0     pwl(0 {vdd/2+0.35}
 +                      3u {vdd/2+0.35} {3u+edge} {vdd/2-0.35}
 +                      4u {vdd/2-0.35} {4u+edge} {vdd/2-0.75}
 +                      5u {vdd/2-0.75} {5u+edge} {vdd/2-0.35})
-Xref   0 ibuf vdd iref vdd elbamp_bias
-Xbuf   vdd 0 drive bout bout iref elbamp_buffer
+Xref   vdd 0 ibuf vdd iref vdd vdd enb elbamp_bias
+Xbuf   vdd 0 drive bout bout iref vdd enb elbamp_buffer
 
 * The channel's load on one output is 50 pF, R2 (ten 3 kOhm units) to the
 * OTA input and the CMFB sense resistor to its centre tap. Both far ends

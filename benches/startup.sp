@@ -42,7 +42,7 @@ Vsp_ramp      srcp_ramp     vcm_ramp      dc {voff/2}
 Vsn_ramp      srcn_ramp     vcm_ramp      dc {-voff/2}
 Xmp_ramp      srcp_ramp     inp_ramp      0 mixer
 Xmn_ramp      srcn_ramp     inn_ramp      0 mixer
-Xramp         vdd_ramp 0 inp_ramp inn_ramp outp_ramp outn_ramp ibias_ramp elbamp
+Xramp         vdd_ramp 0 inp_ramp inn_ramp outp_ramp outn_ramp ibias_ramp vdd_ramp elbamp
 Cp_ramp       outp_ramp     0             50p
 Cn_ramp       outn_ramp     0             50p
 
@@ -55,7 +55,7 @@ Vsp_preset    srcp_preset   vcm_preset    dc {voff/2}
 Vsn_preset    srcn_preset   vcm_preset    dc {-voff/2}
 Xmp_preset    srcp_preset   inp_preset    0 mixer
 Xmn_preset    srcn_preset   inn_preset    0 mixer
-Xpreset       vdd_preset 0 inp_preset inn_preset outp_preset outn_preset ibias_preset elbamp
+Xpreset       vdd_preset 0 inp_preset inn_preset outp_preset outn_preset ibias_preset vdd_preset elbamp
 Cp_preset     outp_preset   0             50p
 Cn_preset     outn_preset   0             50p
 .ic v(outp_preset)={vdd} v(outn_preset)={vdd}
@@ -69,7 +69,7 @@ Vsp_late      srcp_late     vcm_late      dc {voff/2}
 Vsn_late      srcn_late     vcm_late      dc {-voff/2}
 Xmp_late      srcp_late     inp_late      0 mixer
 Xmn_late      srcn_late     inn_late      0 mixer
-Xlate         vdd_late 0 inp_late inn_late outp_late outn_late ibias_late elbamp
+Xlate         vdd_late 0 inp_late inn_late outp_late outn_late ibias_late vdd_late elbamp
 Cp_late       outp_late     0             50p
 Cn_late       outn_late     0             50p
 

@@ -23,7 +23,7 @@ Xmn     srcn  inn   0 mixer
 * The probe sits between each buffer's output and the node where it splits
 * to inn, R2, the sense divider and the load, so every loop through that
 * buffer is opened at once.
-Xdut    vdd 0 inp inn outp outn ibias oap oap oan oan drivep driven elbamp_open
+Xdut    vdd 0 inp inn outp outn ibias vdd oap oap oan oan drivep driven elbamp_open
 Vprobep outp  drivep dc 0 ac 0
 Vproben outn  driven dc 0 ac 0
 Iprobep 0     drivep dc 0 ac 0

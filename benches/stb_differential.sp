@@ -21,7 +21,7 @@ Xmp     srcp  inp   0 mixer
 Xmn     srcn  inn   0 mixer
 
 * channel opened at the OTA outputs
-Xdut    vdd 0 inp inn outp outn ibias drivep oap driven oan outp outn elbamp_open
+Xdut    vdd 0 inp inn outp outn ibias vdd drivep oap driven oan outp outn elbamp_open
 Vprobep oap   drivep dc 0 ac 0
 Vproben oan   driven dc 0 ac 0
 Iprobep 0     drivep dc 0 ac 0

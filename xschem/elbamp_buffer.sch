@@ -17,6 +17,8 @@ C {devices/iopin.sym} -200 -40 0 0 {name=p3 lab=inp}
 C {devices/iopin.sym} -200 0 0 0 {name=p4 lab=inn}
 C {devices/iopin.sym} -200 40 0 0 {name=p5 lab=out}
 C {devices/iopin.sym} -200 80 0 0 {name=p6 lab=iref}
+C {devices/iopin.sym} -200 120 0 0 {name=p7 lab=en}
+C {devices/iopin.sym} -200 160 0 0 {name=p8 lab=enb}
 T {bias from iref} 0 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPB l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=iref}
@@ -377,3 +379,46 @@ C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=CWiref model=cparasitic C=30f sp
 C {devices/lab_pin.sym} 1600 2070 0 1 {name=l175 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1600 2130 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {from the bias cell} 1560 2150 0 0 0.18 0.18 {}
+T {power-down clamps} 0 2300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MPoffb l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=lMPoffbd sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=lMPoffbg sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=lMPoffbs sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=lMPoffbb sig_type=std_logic lab=vdd}
+T {holds iref at vdd with en low,
+so every PMOS mirror is off} -40 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 2400 0 0 {name=MNoffb l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 340 2370 0 1 {name=lMNoffbd sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 300 2400 0 0 {name=lMNoffbg sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 340 2430 0 1 {name=lMNoffbs sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 2400 0 1 {name=lMNoffbb sig_type=std_logic lab=vss}
+T {holds vbn at vss, every
+NMOS mirror off} 280 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 2400 0 0 {name=MPoffp l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 2430 0 1 {name=lMPoffpd sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 620 2400 0 0 {name=lMPoffpg sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 660 2370 0 1 {name=lMPoffps sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 660 2400 0 1 {name=lMPoffpb sig_type=std_logic lab=vdd}
+T {MPO gate to vdd, so no output
+device conducts. About 2 fF on gp} 600 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 2400 0 0 {name=MNoffn l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 2370 0 1 {name=lMNoffnd sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 940 2400 0 0 {name=lMNoffng sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 980 2430 0 1 {name=lMNoffns sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 2400 0 1 {name=lMNoffnb sig_type=std_logic lab=vss}
+T {MNO gate to vss, about
+1 fF on gn} 920 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 2400 0 0 {name=MPoffa l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1300 2430 0 1 {name=lMPoffad sig_type=std_logic lab=vabp}
+C {devices/lab_pin.sym} 1260 2400 0 0 {name=lMPoffag sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1300 2370 0 1 {name=lMPoffas sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1300 2400 0 1 {name=lMPoffab sig_type=std_logic lab=vdd}
+T {class-AB gate to vdd. Left floating,
+MP9 and MP10 conduct between the
+clamped gp and gn (74 uA in all)} 1240 2450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2400 0 0 {name=MNoffa l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2370 0 1 {name=lMNoffad sig_type=std_logic lab=vabn}
+C {devices/lab_pin.sym} 1580 2400 0 0 {name=lMNoffag sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1620 2430 0 1 {name=lMNoffas sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 2400 0 1 {name=lMNoffab sig_type=std_logic lab=vss}
+T {as MPoffa for MN9 and MN10} 1560 2450 0 0 0.18 0.18 {}

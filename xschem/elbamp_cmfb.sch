@@ -13,6 +13,7 @@ C {devices/iopin.sym} -200 -40 0 0 {name=p3 lab=outp}
 C {devices/iopin.sym} -200 0 0 0 {name=p4 lab=outn}
 C {devices/iopin.sym} -200 40 0 0 {name=p5 lab=vbp}
 C {devices/iopin.sym} -200 80 0 0 {name=p6 lab=vcmn}
+C {devices/iopin.sym} -200 120 0 0 {name=p7 lab=en}
 T {sense and reference dividers} 0 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RSp w=1e-6 l=232e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=outp}
@@ -39,7 +40,7 @@ T {vdd/2 from two units
 matched to RSp} 760 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=RRbot w=1e-6 l=232e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l11 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=l12 sig_type=std_logic lab=vrefb}
 T {error amplifier} 0 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPtails l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l13 sig_type=std_logic lab=sources}
@@ -88,3 +89,12 @@ C {devices/lab_pin.sym} 1860 300 0 0 {name=l36 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1900 330 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1900 300 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {as MNsense, matches the drain of MPsense} 1840 350 0 0 0.18 0.18 {}
+T {power-down switch} 0 900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MNdiv l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 970 0 1 {name=lMNdivd sig_type=std_logic lab=vrefb}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=lMNdivg sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=lMNdivs sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=lMNdivb sig_type=std_logic lab=vss}
+T {cuts the reference divider with en low.
+About 100 Ohm against 2 x 232 squares,
+so vref moves about 1 mV} -40 1050 0 0 0.18 0.18 {}

@@ -15,6 +15,8 @@ C {devices/iopin.sym} -200 40 0 0 {name=p5 lab=outp}
 C {devices/iopin.sym} -200 80 0 0 {name=p6 lab=outn}
 C {devices/iopin.sym} -200 120 0 0 {name=p7 lab=vbp}
 C {devices/iopin.sym} -200 160 0 0 {name=p8 lab=vcmn}
+C {devices/iopin.sym} -200 200 0 0 {name=p9 lab=en}
+C {devices/iopin.sym} -200 240 0 0 {name=p10 lab=enb}
 T {references} 0 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MPref l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=vbp}
@@ -136,3 +138,31 @@ C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CCn model=cap_cmim w=37e-6 l=37e-6
 C {devices/lab_pin.sym} 2000 570 0 0 {name=l63 sig_type=std_logic lab=zeron}
 C {devices/lab_pin.sym} 2000 630 0 0 {name=l64 sig_type=std_logic lab=outn}
 T {as CCp} 1960 650 0 0 0.18 0.18 {}
+T {power-down clamps} 0 900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=MPoffbp l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=lMPoffbpd sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=lMPoffbpg sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 20 970 0 1 {name=lMPoffbps sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=lMPoffbpb sig_type=std_logic lab=vdd}
+T {vbp to vdd with en low, every
+PMOS source of the core off} -40 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1000 0 0 {name=MNoffbn l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 340 970 0 1 {name=lMNoffbnd sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 300 1000 0 0 {name=lMNoffbng sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 340 1030 0 1 {name=lMNoffbns sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 1000 0 1 {name=lMNoffbnb sig_type=std_logic lab=vss}
+T {vbn to vss, the fixed
+loads off} 280 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 1000 0 0 {name=MNoffdp l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 970 0 1 {name=lMNoffdpd sig_type=std_logic lab=drvp}
+C {devices/lab_pin.sym} 620 1000 0 0 {name=lMNoffdpg sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 660 1030 0 1 {name=lMNoffdps sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 1000 0 1 {name=lMNoffdpb sig_type=std_logic lab=vss}
+T {MN2p gate to vss, so drvp does not
+float. About 1 fF on drvp} 600 1050 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1000 0 0 {name=MNoffdn l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 970 0 1 {name=lMNoffdnd sig_type=std_logic lab=drvn}
+C {devices/lab_pin.sym} 940 1000 0 0 {name=lMNoffdng sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 980 1030 0 1 {name=lMNoffdns sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 1000 0 1 {name=lMNoffdnb sig_type=std_logic lab=vss}
+T {as MNoffdp} 920 1050 0 0 0.18 0.18 {}

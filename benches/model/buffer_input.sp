@@ -10,12 +10,12 @@ elbamp model block run, buffer input stage over common mode
 * supply, and the bias block as in the channel
 Vdd   vdd   0     {vdd}
 Ibias vdd   ibias {ibias}
-Xbias 0 ibias vdd ibufp vdd elbamp_bias
+Xbias vdd 0 ibias vdd ibufp vdd vdd enb elbamp_bias
 
 * The follower is closed as in the channel, so its error carries every load
 * on the input stage.
 Vin   inp   0     dc 1.5 ac 0
-Xbuf  vdd 0 inp out out ibufp elbamp_buffer
+Xbuf  vdd 0 inp out out ibufp vdd enb elbamp_buffer
 Cload out   0     50p
 
 * The switch mirrors carry no current over part of the sweep and leave their

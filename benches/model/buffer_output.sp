@@ -11,12 +11,12 @@ elbamp model block run, buffer output stage and noise
 * supply, and the bias block as in the channel
 Vdd   vdd   0     {vdd}
 Ibias vdd   ibias {ibias}
-Xbias 0 ibias vdd ibufp vdd elbamp_bias
+Xbias vdd 0 ibias vdd ibufp vdd vdd enb elbamp_bias
 
 * unity-gain buffer at the OTA output level, loaded by a swept current
 Vin   inp   0     dc {vcm_out} ac 1
 Iload out   0     dc 0
-Xbuf  vdd 0 inp out out ibufp elbamp_buffer
+Xbuf  vdd 0 inp out out ibufp vdd enb elbamp_buffer
 Cload out   0     50p
 
 .options rshunt=1e12

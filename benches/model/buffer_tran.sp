@@ -11,11 +11,11 @@ elbamp model block run, one buffer at 200 kHz on 50 pF
 * supply, and the bias block as in the channel
 Vdd   vdd   0     {vdd}
 Ibias vdd   ibias {ibias}
-Xbias 0 ibias vdd ibufp vdd elbamp_bias
+Xbias vdd 0 ibias vdd ibufp vdd vdd enb elbamp_bias
 
 * one channel side's swing, offset included
 Vin   inp   0     sin({level} {amplitude} {frequency})
-Xbuf  vdd 0 inp out out ibufp elbamp_buffer
+Xbuf  vdd 0 inp out out ibufp vdd enb elbamp_buffer
 Cload out   0     50p
 
 * tolerances of the hd3 bench, ten periods after four

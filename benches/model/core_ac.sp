@@ -10,7 +10,7 @@ elbamp model block run, core small-signal response and noise
 * supply, and the bias block as in the channel
 Vdd   vdd   0     {vdd}
 Ibias vdd   ibias {ibias}
-Xbias 0 ibias icore vdd vdd elbamp_bias
+Xbias vdd 0 ibias icore vdd vdd vdd enb elbamp_bias
 
 * The loop is closed for DC through resistors of the channel's ratio,
 * crossed so that the feedback is negative, which also keeps the inputs at
@@ -33,7 +33,7 @@ Vdp   drvp  0     dc 0 ac 0.5
 Vdn   drvn  0     dc 0 ac -0.5
 Ixp   0     oap   dc 0 ac 0
 Ixn   0     oan   dc 0 ac 0
-Xcore vdd 0 sump sumn oap oan outp outn icore elbamp_core
+Xcore vdd 0 sump sumn oap oan outp outn icore vdd enb elbamp_core
 
 * route estimates to the buffers
 XCWoap oap  0     cparasitic C=50f

@@ -11,7 +11,7 @@ elbamp model block run, OTA second stage output current
 * supply, and the bias block as in the channel
 Vdd   vdd   0     {vdd}
 Ibias vdd   ibias {ibias}
-Xbias 0 ibias icore vdd vdd elbamp_bias
+Xbias vdd 0 ibias icore vdd vdd vdd enb elbamp_bias
 
 * inputs at their operating point
 Vsp   sump  0     {vcm_in}
@@ -33,7 +33,7 @@ Eop   oap   cm    half 0 1
 Eon   oan   cm    half 0 -1
 Esp   outp  cm    half 0 1
 Esn   outn  cm    half 0 -1
-Xcore vdd 0 sump sumn oap oan outp outn icore elbamp_core
+Xcore vdd 0 sump sumn oap oan outp outn icore vdd enb elbamp_core
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
 .control

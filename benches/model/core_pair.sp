@@ -11,7 +11,7 @@ elbamp model block run, OTA input pair with its outputs held
 * supply, and the bias block as in the channel
 Vdd   vdd   0     {vdd}
 Ibias vdd   ibias {ibias}
-Xbias 0 ibias icore vdd vdd elbamp_bias
+Xbias vdd 0 ibias icore vdd vdd vdd enb elbamp_bias
 
 * inputs about their operating point
 Vcm   cm    0     {vcm_in}
@@ -26,7 +26,7 @@ Vhp   xcore.xota.drvp 0 {drvp_op}
 Vhn   xcore.xota.drvn 0 {drvn_op}
 Vop   oap   0     {vcm_out}
 Von   oan   0     {vcm_out}
-Xcore vdd 0 sump sumn oap oan oap oan icore elbamp_core
+Xcore vdd 0 sump sumn oap oan oap oan icore vdd enb elbamp_core
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14
 .control

@@ -11,7 +11,7 @@ elbamp model block run, CMFB sense load on the channel outputs
 * supply, and the bias block as in the channel
 Vdd   vdd   0     {vdd}
 Ibias vdd   ibias {ibias}
-Xbias 0 ibias icore vdd vdd elbamp_bias
+Xbias vdd 0 ibias icore vdd vdd vdd enb elbamp_bias
 
 * OTA held at its operating point, sense inputs driven apart
 Vip   sump  0     {vcm_in}
@@ -20,7 +20,7 @@ Vop   oap   0     {vcm_out}
 Von   oan   0     {vcm_out}
 Vsp   outp  0     dc {vcm_out} ac 0.5
 Vsn   outn  0     dc {vcm_out} ac 0.5 180
-Xcore vdd 0 sump sumn oap oan outp outn icore elbamp_core
+Xcore vdd 0 sump sumn oap oan outp outn icore vdd enb elbamp_core
 
 .control
 ac lin 1 200k 200k

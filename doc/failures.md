@@ -336,3 +336,13 @@ ngspice naming the node ibias. The same deck ran at tt, and no row runs the mode
 slow_hot, so CI did not see it. A `.nodeset` of the OTA outputs, the summing nodes and the sense
 inputs at vdd/2 gives the operating point at slow_hot, and at tt the gain, impedance and noise
 records agree within 2e-9 with and without it.
+
+## 38 Buffer class-AB gates left floating in power-down
+
+The first power-down cut clamped each buffer's output gates (gp to vdd, gn to vss) and its bias
+diodes, and `power_down` at tt (schematics, worktree of commit 289e64d) read 74 uA from vdd with
+en low. The floating current sources MP9, MN9, MP10 and MN10 take their gates from the class-AB
+bias stacks vabp and vabn, which float once their mirrors are off. vabp drifted low enough for
+MP10 to conduct from the clamped gp into the clamped gn, so the two clamps fought through it,
+about 37 uA a buffer (gp read 3.19 V and gn 0.06 V). Two more clamps hold vabp at vdd and vabn at
+vss with en low, and the same run reads 4.6 nA at tt and 23.5 nA at fast_hot.
