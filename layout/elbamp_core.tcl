@@ -94,6 +94,27 @@ proc dummy {name} {
             [expr {$x + $half}] [expr {$y + $top}]
 }
 
+# One-finger clamp on its side, drain strip above the source strip and a
+# gate pad at each end. At 90 % the strips of so short a device come within
+# 0.15 um of the gate pads (M2.b), so they are cut to 60 % and widened
+# outward for area (M2.d). The gate via sits on metal2 run out from the pad
+# at side. Returns its x.
+proc clamp {device x y w side} {
+    set cell [kitcell $device w $w l 0.5 nf 1 guard 0 conn_gates 1 \
+                  viasrc 60 viadrn 60]
+    getcell $cell 90 child 0 0 parent $x [Y $y]
+    foreach s {-1 1} {
+        rect m2 [expr {$x - 0.3}] [expr {$y + $s * 0.34}] \
+                [expr {$x + 0.3}] [expr {$y + $s * 0.64}]
+        square via2 $x [expr {$y + $s * 0.49}] 0.1
+    }
+    set xg [expr {$x + $side * ($w / 2.0 + 0.65)}]
+    rect m2 [expr {$x + $side * ($w / 2.0 + 0.075)}] [expr {$y - 0.2}] \
+            [expr {$xg + $side * 0.2}] [expr {$y + 0.2}]
+    square via2 $xg $y 0.2
+    return $xg
+}
+
 proc tap {kind x1 y1 x2 y2} {
     rect hv${kind}sd $x1 $y1 $x2 $y2
     rect hv${kind}sc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] \
@@ -345,7 +366,7 @@ set bank {
     -18.0 116  vdd   jump
     -20.5 116  jump  -
     -23.0 116  vref  jump
-    -25.5 116  vss   -
+    -25.5 116  vrefb -
     -28.0 77.5 sources jump
     -30.5 77.5 sourcer -
 }
@@ -488,7 +509,7 @@ v3 -21 62.4 63.2
 trunk 21 -23.3 63.2
 v3 21 62.4 63.2
 
-# vcm, vdd, vref and vss at the bank
+# vcm, vdd and vref at the bank
 rect m3 -58.6 -10.8 -20.5 -10.2
 v3 -21 -10.8 -10.2
 rect m3 -21.5 -13.3 58.6 -12.7
@@ -497,8 +518,6 @@ rect m3 -64.5 -18.3 -57.9 -17.7
 v3 -64 -18.3 -17.7
 rect m3 -58.6 -23.3 21.5 -22.7
 v3 21 -23.3 -22.7
-rect m3 -58.6 -25.8 -43.5 -25.2
-v3 -44 -25.8 -25.2
 
 # outp, outn and the sense capacitors
 foreach {side y net} {-1 -8.0 outp 1 -15.5 outn} {
@@ -525,6 +544,56 @@ foreach {side y} {-1 -10.5 1 -13.0} {
 }
 
 # ---------------------------------------------------------------------------
+# Power-down switches
+# ---------------------------------------------------------------------------
+
+# drvp, drvn and vbn clamps in row D, gates on enb in metal5
+set enb {}
+foreach {x side strap} {-36.5 1 -38.5  36.5 -1 38.5  9.5 1 4.8} {
+    lappend enb [clamp sg13_hv_nmos $x 5.2 1 $side]
+    rect m3 [expr {$x - 0.3}] 5.4 [expr {$x + 0.3}] 9.9
+    rect m3 $strap 7.9 $x 9.9
+    rect m3 [expr {$x - 0.3}] 2.4 [expr {$x + 0.3}] 5.0
+}
+foreach x $enb {
+    square via3 $x 5.2 0.2
+    square via4 $x 5.2 0.2
+}
+rect m5 -35.55 4.95 35.55 5.45
+
+# vbp clamp beside row A3, in the row A1 well
+set gate [clamp sg13_hv_pmos -34 116 2 1]
+rect nwell -37.0 107.5 -26.5 119.0
+rect m3 -34.3 116.2 -33.7 121.6
+rect m3 -34.3 118.9 -31.0 121.6
+rect m3 -34.3 113.4 -33.7 115.8
+
+# divider switch under the bank. No substrate tap lies within 20 um of it
+# (LU.b), so it gets its own.
+mos MNdiv sg13_hv_nmos -56 -30 5 0.5 2
+drop MNdiv d 0.3 2.0
+drop MNdiv s -2.0 -0.3
+gate MNdiv -1
+tap p -60.0 -32.5 -59.4 -27.5
+stack -59.7 -30.6
+rect m3 -58.6 -29.7 -54.8 -28.0
+rect m3 -58.6 -28.0 -57.9 -25.2
+rect m3 -60.0 -32.0 -43.5 -30.3
+trunk -44 -32.0 -26.0
+v3 -44 -32.0 -30.3
+
+# en from the divider switch up to the vbp clamp. The trunk runs at
+# x = -8, where it crosses the drvp and drvn straps alike.
+rect m3 -56.7 -32.97 -7.7 -32.47
+v3 -8 -32.97 -32.47
+trunk -8 -32.97 108.8
+v3 -8 108.2 108.8
+rect m3 [expr {$gate - 0.3}] 108.2 -7.7 108.8
+v3 $gate 108.2 108.8
+trunk $gate 108.2 116.2
+square via3 $gate 116 0.2
+
+# ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
 
@@ -535,6 +604,8 @@ pin sumn m4 36.5 50
 pin oap  m4 -66 60
 pin oan  m4 66 60
 pin iref m3 -40 93.7
+pin en   m4 -8 70
+pin enb  m5 0 5.2
 
 # ---------------------------------------------------------------------------
 # Output
