@@ -246,8 +246,8 @@ def bench_stb(args, folder, note):
     return figures
 
 
-def stimulus_ready(data, step):
-    """End of the last stimulus as the deck states it, checked against vdd and ibias."""
+def stimulus_ready(data, step, stimuli=("vdd", "ibias")):
+    """End of the last stimulus as the deck states it, checked against the stimuli."""
     ready = data["ready"]
     if np.any(ready != ready[0]):
         raise MeasureError("ready is not one constant over the record")
@@ -259,23 +259,25 @@ def stimulus_ready(data, step):
             f"ready time {ready * 1e6:.3f} us lies outside the record "
             f"({time[0] * 1e6:.3f} us to {time[-1] * 1e6:.3f} us)")
 
-    complete = measure.stimulus_end(time, (data["vdd"], data["ibias"]))
+    complete = measure.stimulus_end(time, tuple(data[name] for name in stimuli))
     if not ready - 1e-3 * step <= complete <= ready + 1.001 * step:
         raise MeasureError(
-            f"vdd and ibias reach their final values at {complete * 1e6:.3f} us, "
+            f"{' and '.join(stimuli)} reach their final values at {complete * 1e6:.3f} us, "
             f"not at the ready time {ready * 1e6:.3f} us")
     return ready
 
 
-def bench_startup(args, folder, note):
+def settle_records(args, folder, note, pattern, stimuli):
+    """Settling of each record in folder after its last stimulus, and its pin offset."""
     settle_times = {}
     offsets = {}
-    for path in find_files(folder, "startup_*.raw"):
+    for path in find_files(folder, pattern):
         data, step = read_transient(
-            path, ("vout", "vocm", "vdd", "vin", "ibias", "ready"))
+            path, ("vout", "vocm", "vdd", "vin", "ready") + tuple(
+                name for name in stimuli if name != "vdd"))
         time = data["time"]
         try:
-            ready = stimulus_ready(data, step)
+            ready = stimulus_ready(data, step, stimuli)
             vout, vocm, vdd, vin = (measure.tail_mean(time, data[name], start=ready)
                                     for name in ("vout", "vocm", "vdd", "vin"))
         except MeasureError as error:
@@ -304,8 +306,60 @@ def bench_startup(args, folder, note):
              f"at {ready * 1e6:.3f} us, vout {vout:.4f} V, vocm {vocm:.4f} V, "
              f"pins {vin * 1e3:.3f} mV")
 
+    return settle_times, offsets
+
+
+def bench_startup(args, folder, note):
+    settle_times, offsets = settle_records(args, folder, note, "startup_*.raw",
+                                           ("vdd", "ibias"))
     label, settle_us = measure.worst(settle_times, highest=True)
     return {"settle_us": settle_us, "pin_offset_mv": offsets[label]}
+
+
+def bench_wake(args, folder, note):
+    """Worst wake from en rising, and each wake apart."""
+    settle_times, offsets = settle_records(args, folder, note, "wake_*.raw", ("vdd", "en"))
+    label, wake_us = measure.worst(settle_times, highest=True)
+    figures = {"wake_us": wake_us, "pin_offset_mv": offsets[label]}
+    for name, value in sorted(settle_times.items()):
+        figures[f"{name}_us"] = value
+    return figures
+
+
+def bench_power_down(args, folder, note):
+    """Supply current with en low, the reference's apart, and its fall after en falls."""
+    data, step = read_transient(folder / "power_down.raw",
+                                ("isupply", "ireference", "vdd", "en", "sleep"))
+    time = data["time"]
+    sleep = float(data["sleep"][0])
+    if not time[0] < sleep < time[-1]:
+        raise MeasureError(f"en falls at {sleep * 1e6:.3f} us, outside the record")
+
+    # en must be low from its edge to the end, and high before it
+    low = time > sleep + args.edge
+    high = time < sleep
+    vdd = float(np.mean(data["vdd"]))
+    if np.any(data["en"][low] > 0.01 * vdd) or np.any(data["en"][high] < 0.99 * vdd):
+        raise MeasureError("en does not fall once at the stated time")
+
+    window = time >= time[-1] - args.window
+    on = high & (time >= sleep - args.window)
+    if np.count_nonzero(window) < 2 or np.count_nonzero(on) < 2:
+        raise MeasureError("the record holds too few samples to average")
+    off_ua = 1e6 * float(np.mean(data["isupply"][window]))
+    reference_ua = 1e6 * float(np.mean(data["ireference"][window]))
+    on_ma = 1e3 * float(np.mean(data["isupply"][on]))
+
+    figures = {"pd_current_ua": off_ua, "reference_ua": reference_ua, "on_current_ma": on_ma}
+    above = np.flatnonzero(data["isupply"] > args.level)
+    if above.size and time[above[-1]] > sleep and above[-1] < time.size - 1:
+        figures["pd_fall_us"] = 1e6 * (float(time[above[-1] + 1]) - sleep)
+    elif above.size and above[-1] == time.size - 1:
+        note(f"the supply current is above {args.level * 1e6:g} uA at the end of the record, "
+             "so no fall time is given")
+    note(f"supply {on_ma:.3f} mA with en high, {off_ua:.4f} uA with en low, "
+         f"reference {reference_ua:.3f} uA")
+    return figures
 
 
 def crossing_time(time, values, level):
@@ -415,6 +469,8 @@ BENCHES = {
     "imd":     bench_imd,
     "stb":     bench_stb,
     "startup": bench_startup,
+    "wake":    bench_wake,
+    "power_down": bench_power_down,
     "step":    bench_step,
 }
 
@@ -493,6 +549,21 @@ def build_parser():
                          help="settling band (V)")
     startup.add_argument("--expect", type=positive, required=True,
                          help="expected final |vout| (V)")
+
+    wake = benches.add_parser("wake", parents=[common], help="worst wake from en")
+    wake.add_argument("--band", type=positive, required=True,
+                      help="settling band (V)")
+    wake.add_argument("--expect", type=positive, required=True,
+                      help="expected final |vout| (V)")
+
+    down = benches.add_parser("power_down", parents=[common],
+                              help="supply current with en low")
+    down.add_argument("--edge", type=positive, required=True,
+                      help="fall time of en (s)")
+    down.add_argument("--window", type=positive, required=True,
+                      help="averaging window at the end of each state (s)")
+    down.add_argument("--level", type=positive, required=True,
+                      help="supply current that ends the fall (A)")
 
     step = benches.add_parser("step", parents=[common], help="slew rate and settling")
     step.add_argument("--min-step", type=positive, required=True,
