@@ -15,7 +15,7 @@ NETLISTS = $(CELLS:%=build/%.spice)
 VENV     = build/venv
 RUN      = PATH="$(abspath $(VENV))/bin:$$PATH"
 
-.PHONY: netlists venv sim test dr1 dr4 clean
+.PHONY: netlists venv sim test dr1 dr4 clean plot-wake
 
 # a failed xschem run leaves a partial netlist behind
 .DELETE_ON_ERROR:
@@ -198,6 +198,11 @@ datasheet-tt: netlists venv layout
 # hd3-sweep and make hd3-frequency, which this target does not repeat. The
 # model's sweep bench writes its two CSV files into its own run folder at
 # each corner of the HD3 curves.
+# wake picture of the power-down section
+plot-wake: netlists venv layout
+	$(DATASHEET) wake_up --corner tt --out $(PLOTS)/wake
+	$(RUN) PYTHONPATH=. python3 doc/plot_wake.py $(PLOTS)/wake/spec/wake_up/tt doc/plots/wake.png
+
 plots: netlists venv layout
 	$(DATASHEET) ac --corner $(CORNERS) --out $(PLOTS)/ac
 	$(DATASHEET) noise --corner tt --at temp=27,85 --out $(PLOTS)/noise
