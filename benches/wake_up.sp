@@ -84,7 +84,10 @@ Cn_ramp      outn_ramp     0           50p
 * The time step is held to 20 ns. With 10 ns every wake reads within 4 ns
 * of it at tt and fast_cold. The channel is off through the supply ramp, and
 * 20 ns runs through it at fast_cold, where the startup bench needs 10 ns.
-.options method=gear reltol=1e-4
+* A 1 TOhm shunt on every node gives the nodes that float with en low a DC
+* path. Without it the operating point of the long wake on the extracted core
+* fails gmin and source stepping and falls back to a transient one.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 tran 20n $&stop 0 20n
 set run = $curplot
