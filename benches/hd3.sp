@@ -27,14 +27,15 @@ Xdut  vdd 0 inp inn outp outn ibias vdd elbamp
 Cp    outp  0     50p
 Cn    outn  0     50p
 
-* Tight tolerances and a step of 1/1000 of the period keep the numerical
-* floor well under the third harmonic. Ten periods after four of settling.
+* Tight tolerances and a step of 1/500 of the period keep the numerical
+* floor well under the third harmonic. At tt it reads -107.86 dBc, and a
+* step of 1/1000 reads -108.02 dBc. Ten periods after four of settling.
 * At these tolerances the operating point at fast_cold needs the 1 TOhm
 * shunt, because the buffer's idle switch mirrors leave nodes nearly open.
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 rshunt=1e12
 .control
 save v(outp) v(outn) v(inp) v(inn)
-tran 5n 70u 20u 5n
+tran 10n 70u 20u 10n
 let vout = v(outp) - v(outn)
 let vin  = v(inp) - v(inn)
 linearize vout vin

@@ -10,17 +10,17 @@ elbamp wake from power-down
 .param cm_shift = 0
 .param edge     = 10n
 .param ramp     = 10u
-.param window   = 10u
+.param window   = 7u
 
 * Three channels wake side by side in one run, each with its own supply.
 * short: en low for 10 us after the channel has run. long: en low from the
 * operating point, which settles every node, and high after 1 us. ramp: en
-* low while the supply rises over 10 us, and high 5 us after the ramp. The
+* low while the supply rises over 10 us, and high 2 us after the ramp. The
 * reference keeps running through every sleep, as one shared by I and Q may.
 .param short_off = 1u
 .param short_on  = {short_off + 10u}
 .param long_on   = 1u
-.param ramp_on   = {ramp + 5u}
+.param ramp_on   = {ramp + 2u}
 .param stop      = {ramp_on + edge + window}
 
 * Each wake is counted from the end of the en edge. The deck writes that
