@@ -8,7 +8,9 @@ reviewed in the same way, from its netlists, operating points and sign-off raw f
 and at the crossings, with runs outside CI, and those findings are RV1 to RV8. The channel signed
 off with the core drawn was reviewed once more, with runs outside CI at the band edge, on the buffer
 loop and on the model's noise, and those findings are RV9 to RV16. The band-edge landing was
-reviewed with runs at 2 MHz and its internal nodes saved, and those findings are RV17 to RV23. Each finding is a failing case
+reviewed with runs at 2 MHz and its internal nodes saved, and those findings are RV17 to RV23.
+The power-down mode was checked with its own benches while it was built, and the failing cases
+met then are PD1 to PD3. Each finding is a failing case
 that the review could show. The status of the DR findings is from the schematic netlists of commit
 75dddf9 with estimated wire loads, and each RV status that rests on a run names it in section 2.
 
@@ -332,6 +334,28 @@ and its status, are listed in the table below.
      - The crossings record
      - Open. The three loop benches fall back at their zero-offset point with the mixer 0.3 V
        high, and three stated starts did not remove it (section 2.7)
+   * - PD1
+     - With en low the buffers' class-AB gates vabp and vabn floated, and MP10 conducted from
+       the clamped gp into the clamped gn: 74 uA from vdd at tt
+     - serious
+     - Clamps hold vabp at vdd and vabn at vss with en low (failure note 38)
+     - Project row pd_current (at most 1 uA, every corner)
+     - Met, at most 22.6 nA (fast_hot), extracted core
+   * - PD2
+     - The long wake starts from the operating point with en low, which on the extracted core
+       failed gmin and source stepping and fell back to a transient one at four corners
+     - minor
+     - A 1 TOhm shunt on every node of the wake bench gives the floating nodes a DC path
+     - Project row wake_up, its run logs read for a transient operating point
+     - Met, at most 1.56 us (slow_hot), with the operating point found by gmin stepping at
+       every corner
+   * - PD3
+     - A slip in a power-down clamp leaves the channel's rows with en high as they were, so
+       only a power-down bench can see it
+     - minor
+     - Planted fault: the bias block's mirror-gate clamp returned to ibias instead of vss
+     - Fault bias_clamp_to_ibias on pd_current
+     - 32.8 uA at tt on the schematics; caught in the sign-off run
 
 2 Runs
 ======

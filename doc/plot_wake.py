@@ -55,7 +55,7 @@ def main(argv=None):
     for axes in panels:
         axes.set_xlabel("Time from en high (us)")
         axes.grid(True, linewidth=0.3)
-    panels[0].legend(fontsize=7, loc="upper right")
+    panels[0].legend(fontsize=7, loc="center right")
     figure.suptitle(f"Wake from power-down at {args.folder.name}, 50 mV input offset, 50 pF",
                     fontsize=10)
     figure.tight_layout()

@@ -27,6 +27,10 @@ mirror block hands the 10 uA bench current to the core and to each buffer.
   ibias --> elbamp_bias --> 10 uA to the core and to each buffer
 ```
 
+A power-down pin, en, turns every block off with switches that sit on bias nodes and gates,
+outside the signal path (section 4.4). `spice/elbamp_iq.spice` places the I and Q channels as
+one cell with a bias pin each and one en (section 4.5).
+
 The core (elbamp_ota and elbamp_cmfb) is drawn. The bias block, the buffers and the feedback
 network are schematics with estimated wire loads, and so are the routes between the blocks.
 
@@ -41,6 +45,7 @@ The cell `elbamp` has the pins below, in this order.
 | inp, inn | analog input | from the mixer's RC filter, common mode near vdd/2, into R1 = 3.0 kOhm each to a virtual ground |
 | outp, outn | analog output | 2 Vpp differential plus the amplified offset, common mode vdd/2, 10 pF to 50 pF each |
 | ibias | bias input | 10 uA, sunk into the cell |
+| en | digital input | CMOS levels on vdd, high for on. It must be driven and not left open |
 
 ## 3 Operating conditions
 
@@ -162,6 +167,88 @@ give third-order intermodulation products at -90.6 dBc against the weaker tone a
 `imd` of `review/datasheet.toml` on commit fd4a048, extracted core, the other blocks schematic),
 against -85.8 dBc on the former circuits (commit 3173a08).
 
+### 4.4 Power-down
+
+With en low every block is off and the channel draws leakage only. The bias block cuts its mirror
+gates from the reference diode and holds them at vss, and its inverter makes enb for the clamps
+of the other blocks. Every switch sits on a bias node, a gate or the CMFB's reference divider,
+so no device is added in the signal path. The clamps on the OTA's second-stage gates add
+2.4 fF each to drvp and drvn in the core's extraction. The table gives what each block does with
+en low.
+
+| Block | With en low |
+|---|---|
+| elbamp_bias | mirror gates cut from the diode MN0 (MNpass) and held at vss (MNclamp); ibias keeps flowing into MN0 |
+| elbamp_ota | vbp held at vdd, so every PMOS source of the core is off; vbn and both second-stage gates held at vss |
+| elbamp_cmfb | reference divider opened at its foot (MNdiv); its tails are off through vbp |
+| elbamp_buffer | iref held at vdd and vbn at vss, class-AB gates vabp at vdd and vabn at vss, output gates gp at vdd and gn at vss, so neither output device conducts |
+| elbamp_network | passive, no switch |
+
+The reference keeps flowing into the bias block's diode with en low, so a reference shared by the
+I and Q channels, or by other blocks, is not disturbed and the wake does not wait for it. Its
+10 uA is counted apart from the channel's supply current. If the reference is stopped as well,
+ibias falls to vss and nothing else changes. With both output devices off, the outputs are held
+through R2 and R1 (33 kOhm a side) at the DC level of the mixer's pins, and a load that pulls them
+elsewhere draws no current from vdd.
+
+The power-down bench (`power_down`) runs the channel with en high, drives en low through 1 kOhm
+with a 10 ns edge and reads the supply current over the last 2 us of the following 28 us, with the
+reference on a supply of its own. The wake bench (`wake_up`) counts from the end of the en edge to
+the moment at which the differential output and the common mode stay within 5 mV (1 % of the
+0.5 V output) of their final values, with the 50 mV offset. It takes the worst of three wakes:
+after 10 us of sleep, from the operating point with en low (a sleep that has settled every node),
+and with en low through the 10 us supply ramp, raised 5 us after it. The table gives both at the
+five corners, from `signoff sim signoff/elbamp.toml power_down wake_up` on the extracted core
+(commits 24a8e70 and f69f73c).
+
+| Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| Supply current, en low | at most 1 uA | 4.7 nA | 3.1 nA | 8.1 nA | 3.3 nA | 22.6 nA |
+| Supply current with en high | no row | 2.954 mA | 2.706 mA | 2.858 mA | 3.049 mA | 3.149 mA |
+| Fall to 1 uA after en falls | no row | 0.16 us | 0.13 us | 0.20 us | 0.13 us | 0.20 us |
+| Wake, worst of three | at most 5 us | 1.46 us | 1.52 us | 1.56 us | 1.36 us | 1.39 us |
+| Wake after 10 us of sleep | no row | 1.39 us | 1.47 us | 1.49 us | 1.29 us | 1.31 us |
+| Wake from a settled sleep | no row | 1.33 us | 1.52 us | 1.49 us | 1.27 us | 1.28 us |
+| Wake with en low through the ramp | no row | 1.46 us | 1.52 us | 1.56 us | 1.36 us | 1.39 us |
+
+![Wake from power-down](plots/wake.png)
+
+During the first microsecond of a wake the outputs' common mode swings towards vdd and then
+towards vss, while the bias lines charge and the loops take hold, and then settles within about
+0.5 us (picture above, the tt run of the table, drawn by `doc/plot_wake.py`). A load that must not
+see the outputs near the rails should be released after the wake time.
+
+### 4.5 The I and Q pair
+
+`elbamp_iq` holds two channels with the ports vdd, vss, inip, inin, inqp, inqn, outip, outin,
+outqp, outqn, ibiasi, ibiasq and en. The image rejection that the pair leaves from its own
+mismatch is taken at tt over 30 fixed mismatch seeds (`irr`), with one mixer source driving both
+channels through identical mixer RC models, 50 pF on each output and every device of both
+channels and of the bench's mixer resistors drawn from the kit's mismatch models. From the gain
+ratio g and the phase difference phi of the two differential outputs,
+IRR = 10 log10((1 + 2 g cos(phi) + g^2) / (1 - 2 g cos(phi) + g^2)), taken at 100 kHz and
+1 MHz. The table gives the figures from `signoff sim signoff/elbamp.toml irr --samples 30` on the
+extracted core (commit 24a8e70).
+
+| Parameter | Limit | Figure |
+|---|---|---|
+| Image rejection, worse of 100 kHz and 1 MHz, least of 30 samples | at least 40 dB | 51.8 dB (sample 24) |
+| Image rejection, mean of 30 samples | no row | 59.8 dB |
+| Gain difference, sigma, 100 kHz and 1 MHz | at most 0.058 dB (stretch) | 0.018 dB and 0.018 dB |
+| Phase difference, sigma, 100 kHz | at most 0.38 deg (stretch) | 0.012 deg |
+| Phase difference, sigma, 1 MHz | at most 0.38 deg (stretch) | 0.121 deg |
+
+The gain difference is set by the rppd ratios. It does not change from 10 kHz to 1 MHz (sigma of
+the change 0.0014 dB), 0.020 dB of it comes from R2/R1 of the two networks, in which the single
+R1 unit has the most mismatch, and 0.010 dB from the mixer resistors dividing into R1. The phase
+difference is set by the bandwidth. It grows tenfold from 100 kHz to 1 MHz, and the two channels'
+-3 dB frequencies differ with a sigma of 1.3 %. Scratch runs on the schematic core with mismatch
+drawn in one block at a time (30 seeds each, not kept) put the phase sigma at 1 MHz at 0.094 deg
+from the bias block's mirrors, which set each channel's currents, 0.061 deg from the OTA, 0.034
+deg from the buffers and 0.012 deg from the resistors and capacitors. The two differences taken
+together at three times their sigma leave 47 dB at 1 MHz, against the 25 dB that the source
+design's receiver measured, which was set by its LO.
+
 ## 5 Typical curves
 
 Each picture is drawn by `doc/plots.py` from the run folders of `make plots`, `make hd3-sweep`
@@ -262,9 +349,10 @@ sections.
 ## 9 Layout
 
 The core is drawn in Magic from the kit's generators by `layout/elbamp_core.tcl` and measures
-216 um by 167.2 um (36115 um2), with 2063 fF of extracted wiring capacitance. It has zero DRC
-errors and matches its schematic in LVS (`signoff run signoff/elbamp_core.toml` on commit
-fcccc43). The floorplan is symmetric about the input pair, which is a common-centroid array with
+216 um by 168.97 um (36498 um2), with its power-down switches placed beside the nets that they
+clamp (the two on drvp and drvn mirrored about the axis) and MNdiv under the resistor bank. It has
+zero DRC errors and matches its schematic in LVS, with 2103 fF of extracted wiring capacitance
+(`signoff run signoff/elbamp_core.toml` on the tree of commit f532b8a). The floorplan is symmetric about the input pair, which is a common-centroid array with
 dummies in its own well. The well of the pair is not in the capacitance-only extraction. A hand
 estimate from its drawn area and perimeter (1974 um2 and 196 um) and the kit's n-well junction
 figures gives 0.24 pF at 0 V, and that capacitor from the tail to vss moves HD3 at 1 MHz at tt
@@ -283,6 +371,8 @@ these:
 - The buffers are rail-to-rail class-AB followers with common-source outputs, because a follower
   output cannot swing 0.75 V from the common mode at 3.0 V.
 - The load is 50 pF per output in place of a cable.
+- A power-down pin turns the channel off to leakage, for receivers that share a power budget or
+  sleep between pulses.
 
 ## 11 Open items
 
