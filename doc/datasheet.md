@@ -197,9 +197,9 @@ reference on a supply of its own. The wake bench (`wake_up`) counts from the end
 the moment at which the differential output and the common mode stay within 5 mV (1 % of the
 0.5 V output) of their final values, with the 50 mV offset. It takes the worst of three wakes:
 after 10 us of sleep, from the operating point with en low (a sleep that has settled every node),
-and with en low through the 10 us supply ramp, raised 5 us after it. The table gives both at the
+and with en low through the 10 us supply ramp, raised 2 us after it. The table gives both at the
 five corners, from `signoff sim signoff/elbamp.toml power_down wake_up` on the extracted core
-(commits 24a8e70 and f69f73c).
+(commits 24a8e70 and 824b63c).
 
 | Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -207,7 +207,7 @@ five corners, from `signoff sim signoff/elbamp.toml power_down wake_up` on the e
 | Supply current with en high | no row | 2.954 mA | 2.706 mA | 2.858 mA | 3.049 mA | 3.149 mA |
 | Fall to 1 uA after en falls | no row | 0.16 us | 0.13 us | 0.20 us | 0.13 us | 0.20 us |
 | Wake, worst of three | at most 5 us | 1.46 us | 1.52 us | 1.56 us | 1.36 us | 1.39 us |
-| Wake after 10 us of sleep | no row | 1.39 us | 1.47 us | 1.49 us | 1.29 us | 1.31 us |
+| Wake after 10 us of sleep | no row | 1.40 us | 1.48 us | 1.50 us | 1.30 us | 1.32 us |
 | Wake from a settled sleep | no row | 1.33 us | 1.52 us | 1.49 us | 1.27 us | 1.28 us |
 | Wake with en low through the ramp | no row | 1.46 us | 1.52 us | 1.56 us | 1.36 us | 1.39 us |
 
