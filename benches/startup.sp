@@ -10,7 +10,7 @@ elbamp start-up
 .param cm_shift    = 0
 .param ibias       = 10u
 .param ibias_delay = 10u
-.param window      = 79u
+.param window      = 55u
 
 * Three channels start side by side in one run, each with its own supply.
 * ramp: the supply rises in 10 us. preset: the outputs start at vdd with the

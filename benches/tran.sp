@@ -30,9 +30,11 @@ Xdut  vdd 0 inp inn outp outn ibias vdd elbamp
 Cp    outp  0     50p
 Cn    outn  0     50p
 
+* 200 samples a period of the tone. A 10 ns step reads the same gain within
+* 0.0001 dB at tt and slow_hot.
 .options method=gear reltol=1e-4
 .control
-tran 10n 70u 20u 10n
+tran 50n 70u 20u 50n
 let vout = v(outp) - v(outn)
 let vin  = v(inp) - v(inn)
 linearize vout vin
