@@ -110,6 +110,9 @@ with the curves.
 | cm_error, output common mode against vdd/2 (project) | at most 20 mV | 0.3 mV | 7.0 mV | fast_cold |
 | gm_buffer, 10 pF and 50 pF (project) | at least 10 dB | 13.9 dB | 11.8 dB | fast_cold, 10 pF |
 | slew, least of eight edges (project) | at least 9.4 V/us | 17.5 V/us | 15.0 V/us | slow_hot |
+| wake_up, worst of three wakes from en (project) | at most 5 us | 1.46 us | 1.56 us | slow_hot |
+| pd_current, supply current with en low (project) | at most 1 uA | 0.0047 uA | 0.0226 uA | fast_hot |
+| irr, I and Q image rejection, least of 30 seeds (project) | at least 40 dB | 51.8 dB | | tt only |
 
 Each start of the startup bench is counted from the moment its last stimulus (supply or ibias) is
 complete. The stb benches judge every unity crossing of each return ratio and print the gain
