@@ -12,7 +12,9 @@ with the split of amplification from load driving that its section 6 proposes. A
 differential two-stage Miller OTA with a PMOS input pair sets the gain through rppd resistors.
 Each OTA output drives a unity-gain rail-to-rail class-AB buffer, and the feedback is taken from
 the buffer outputs, so the buffers sit inside the loop. A continuous-time CMFB senses the channel
-outputs and holds them at vdd/2, and one 10 uA bench current biases every block.
+outputs and holds them at vdd/2, and one 10 uA bench current biases every block. A power-down
+pin, en, turns the channel off to leakage, and `spice/elbamp_iq.spice` places the I and Q pair
+as one cell.
 
 ## 1 Block diagram
 
@@ -27,6 +29,7 @@ The channel is drawn below. Gain is +10 from (inp - inn) to (outp - outn).
             |                     +-- elbamp_cmfb <-- rppd sense <----------------+
             +------- R2 || C2 (outn to sump, outp to sumn) <-----------------------+
   ibias --> elbamp_bias --> 10 uA to the core and to each buffer
+  en -----> elbamp_bias --> enb, with en, to the switches of the core and the buffers
 ```
 
 ## 2 Ports
@@ -40,12 +43,16 @@ this order.
 | vss | supply | ground |
 | inp, inn | input | mixer RC filter output, common mode near vdd/2, R1 = 3.0 kOhm each to a virtual ground |
 | outp, outn | output | 2 Vpp differential plus 0.5 V differential DC, common mode vdd/2, 10 pF to 50 pF each |
-| ibias | input | 10 uA reference current, sunk into the cell |
+| ibias | input | 10 uA reference current, sunk into the cell, also with en low |
+| en | input | power-down, CMOS levels on vdd, high for on, to be driven and not left open |
+
+`elbamp_iq` holds two channels with the ports vdd, vss, inip, inin, inqp, inqn, outip, outin,
+outqp, outqn, ibiasi, ibiasq and en.
 
 ## 3 Layout
 
 The OTA and CMFB core, `elbamp_core`, is drawn in Magic by `layout/elbamp_core.tcl` from the
-kit's device generators, and is 216 um by 167.2 um (36115 um2). The bias cell, the buffers and the
+kit's device generators, and is 216 um by 168.97 um (36498 um2). The bias cell, the buffers and the
 feedback network are not drawn yet and are simulated as schematics with estimated wire loads, and
 the routes between the blocks carry estimated loads in `spice/elbamp.spice`.
 
@@ -64,6 +71,7 @@ the top of the cell.
 | Second-stage NMOS | MN2p on the left and MN2n on the right, the MNsense, MNfix and MNref diodes between them |
 | Resistor bank | ten straight rppd rows with `bar 0`: RSp and RSn in adjacent rows, RRtop, RRbot and RDeg |
 | Sides | CCp and CCn (37 um by 37 um) with RZp and RZn below them, and CSp and CSn beside the bank |
+| Power-down switches | the clamps of drvp and drvn mirrored about the axis beside MN2p and MN2n, the vbn clamp beside MNfix, the vbp clamp beside the current sources, MNdiv under the resistor bank |
 
 In `signoff run signoff/elbamp_core.toml` on commit fcccc43 the core has zero DRC errors, matches
 its schematic in LVS, and extracts 2063 fF of wiring capacitance. The same run holds the core's
