@@ -73,10 +73,11 @@ the top of the cell.
 | Sides | CCp and CCn (37 um by 37 um) with RZp and RZn below them, and CSp and CSn beside the bank |
 | Power-down switches | the clamps of drvp and drvn mirrored about the axis beside MN2p and MN2n, the vbn clamp beside MNfix, the vbp clamp beside the current sources, MNdiv under the resistor bank |
 
-In `signoff run signoff/elbamp_core.toml` on commit fcccc43 the core has zero DRC errors, matches
-its schematic in LVS, and extracts 2063 fF of wiring capacitance. The same run holds the core's
-own row (the transient gain at 100 kHz, bias, buffers and network as schematics) at the five
-corners, with 19.996 dB to 19.997 dB, and ends SIGNOFF PASS with its planted layout fault caught.
+In `signoff run signoff/elbamp_core.toml` in the `.ci/run` of commit 8884980 the core has zero
+DRC errors, matches its schematic in LVS, and extracts 2103 fF of wiring capacitance. The same run
+holds the core's own row (the transient gain at 100 kHz, bias, buffers and network as schematics)
+at the five corners, with 19.996 dB to 19.997 dB, and ends SIGNOFF PASS with its planted layout
+fault caught.
 
 ## 4 Results
 
@@ -84,7 +85,7 @@ The table gives each row of the specification and of the project with its limit,
 and the worst figure over the five corners (tt at 3.3 V and 27 C, slow_cold and slow_hot at ss,
 3.0 V, -40 C and 85 C with wcs passives, fast_cold and fast_hot at ff, 3.6 V, -40 C and 85 C
 with bcs passives). Every figure comes from one run of `signoff run signoff/elbamp.toml` on
-commit b5f9f49 (the `.ci/run` of a fresh clone), in which the core is its extracted layout with
+commit 8884980 (the `.ci/run` of a fresh clone), in which the core is its extracted layout with
 capacitance only and the bias, buffers and network are schematics with estimated wire loads.
 signoff labels such a row "met on the schematic" because not every block is extracted. The
 offset row, which the specification gives on the schematic, is run with the extracted core too.
@@ -94,28 +95,28 @@ with the curves.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| function_typical, transient gain at 100 kHz | 19.6 dB to 20.4 dB | 19.997 dB | 19.997 dB | tt |
-| function, transient gain at 100 kHz | 19.6 dB to 20.4 dB | 19.997 dB | 19.996 dB | slow_hot |
+| function_typical, transient gain at 100 kHz | 19.6 dB to 20.4 dB | 19.996 dB | 19.996 dB | tt |
+| function, transient gain at 100 kHz | 19.6 dB to 20.4 dB | 19.996 dB | 19.996 dB | slow_hot |
 | startup, worst of three starts | at most 50 us | 1.54 us | 1.65 us | slow_hot |
 | gain at 100 kHz | 19.6 dB to 20.4 dB | 19.997 dB | 19.996 dB | slow_hot |
 | bandwidth, -3 dB, 50 pF | at least 2 MHz | 7.28 MHz | 5.63 MHz | slow_hot |
-| hd3, 200 kHz, 2 Vpp, 50 mV offset | at most -66 dBc | -108.0 dBc | -101.9 dBc | slow_hot |
+| hd3, 200 kHz, 2 Vpp, 50 mV offset | at most -66 dBc | -107.9 dBc | -101.8 dBc | slow_hot |
 | noise, 10 kHz to 2 MHz at 85 C | at most 35 uVrms | 20.5 uVrms | 21.3 uVrms | ss |
 | pm_differential, 10 pF and 50 pF | at least 55 deg | 75.1 deg | 70.2 deg | fast_hot, 50 pF |
 | pm_common_mode, 10 pF and 50 pF | at least 50 deg | 76.8 deg | 68.9 deg | fast_hot, 50 pF |
 | pm_buffer, 10 pF and 50 pF | at least 50 deg | 57.6 deg | 50.5 deg | fast_hot, 50 pF |
-| offset_sigma, 30 fixed seeds | at most 2 mV | 0.42 mV | | tt only |
+| offset_sigma, 30 fixed seeds | at most 2 mV | 0.53 mV | | tt only |
 | power at 3.3 V, 27 C | at most 15 mW | 9.78 mW | | tt only |
-| hd3_typical (stretch) | at most -72 dBc | -108.0 dBc | | tt only |
-| model_agreement, model HD3 against transistors | at most 2 dB | 0.99 dB | | tt only |
-| hd3_model, model's 2^16-sample record | at most -66 dBc | -109.0 dBc | | tt only |
+| hd3_typical (stretch) | at most -72 dBc | -107.9 dBc | | tt only |
+| model_agreement, model HD3 against transistors | at most 2 dB | 1.20 dB | | tt only |
+| hd3_model, model's 2^16-sample record | at most -66 dBc | -109.1 dBc | | tt only |
 | dynamic_range over 2 MHz, lower of 27 C and 85 C (stretch, model) | at least 70 dB | 72.3 dB | | tt only |
 | model_noise, model against .noise (project) | at most 0.5 dB | 0.05 dB | | tt only |
-| hd3_band, 1 MHz, 2 Vpp, 50 mV offset (project) | at most -66 dBc | -100.8 dBc | -80.2 dBc | slow_cold |
-| hd3_band_edge, 2 MHz (project) | at most -66 dBc | -69.9 dBc | -69.9 dBc | tt |
-| thd_band, HD2 to HD5 at 1 MHz and 2 MHz (project) | at most -60 dBc | -60.8 dBc | **-58.9 dBc** | slow_cold, 2 MHz |
+| hd3_band, 1 MHz, 2 Vpp, 50 mV offset (project) | at most -66 dBc | -102.1 dBc | -80.3 dBc | slow_cold |
+| hd3_band_edge, 2 MHz (project) | at most -66 dBc | -70.2 dBc | -70.2 dBc | tt |
+| thd_band, HD2 to HD5 at 1 MHz and 2 MHz (project) | at most -60 dBc | -60.9 dBc | **-58.8 dBc** | slow_cold, 2 MHz |
 | power_budget at 3.3 V, 27 C (project) | at most 10 mW | 9.78 mW | | tt only |
-| cm_error, output common mode against vdd/2 (project) | at most 20 mV | 0.3 mV | 7.0 mV | fast_cold |
+| cm_error, output common mode against vdd/2 (project) | at most 20 mV | 1.8 mV | 8.8 mV | fast_cold |
 | gm_buffer, 10 pF and 50 pF (project) | at least 10 dB | 13.9 dB | 11.8 dB | fast_cold, 10 pF |
 | slew, least of eight edges (project) | at least 9.4 V/us | 17.5 V/us | 15.0 V/us | slow_hot |
 | wake_up, worst of three wakes from en (project) | at most 5 us | 1.46 us | 1.56 us | slow_hot |
@@ -191,8 +192,9 @@ The files of the project are laid out as below.
 ## 7 Sign-off verdict
 
 `signoff run signoff/elbamp.toml` ends with SIGNOFF OPEN (`.ci/run` of a fresh clone of commit
-b5f9f49, 26.2 minutes on 8 cores). Every row of the specification is met at its corners and the locked tables equal the
-lock. Of the project's rows, THD at 2 MHz misses -60 dBc at slow_cold (-58.9 dBc) and stands in
+8884980, 27.8 minutes on 8 cores). Every row of the specification is met at its corners and the
+locked tables equal the lock. Of the project's rows, THD at 2 MHz misses -60 dBc at slow_cold
+(-58.8 dBc) and stands in
 `signoff/pending` with three recorded attempts. Two planted faults are listed misses. The pending
 list also holds the crossings of `make crossings-band` that miss a row, the common-mode error with
 mismatch, the buffer's input gm flatness (up to 12.5 % against 10 % aimed at), and the stated
@@ -202,7 +204,9 @@ for the netlists that the configuration simulates, which are the extracted core 
 schematics of the bias block, the buffers and the network with estimated wire loads.
 
 The run applies each planted fault of `tests/faults/` to a copy of the project and reruns its
-row, which must fail. The buffer's Miller capacitor returned to vss fails pm_buffer. The bias
+row, which must fail. The buffer's Miller capacitor returned to vss fails pm_buffer, and the bias
+block's mirror-gate clamp returned to ibias instead of vss fails pd_current (33.4 uA with en low
+at fast_hot). The bias
 block's mirror to the core entered 0.8 um wide (-82.9 dBc from the model, -83.3 dBc from the
 transistors at tt) and its reference diode entered 80 um wide (-75.4 dBc from the model, -71.4 dBc
 from the transistors) leave HD3 at 200 kHz inside the hd3_model limit, so neither fails it.

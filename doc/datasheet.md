@@ -70,7 +70,7 @@ of section 8 add the passives crossed against the transistors.
 ### 4.1 Rows of the specification
 
 The table gives every row of the specification at the five corners. The transistor figures come
-from `signoff run signoff/elbamp.toml` on commit b5f9f49 (the `.ci/run` of a fresh clone), in
+from `signoff run signoff/elbamp.toml` on commit 8884980 (the `.ci/run` of a fresh clone), in
 which the core is its extracted layout with capacitance only and the bias block, buffers and
 network are schematics with estimated wire loads (the column "Netlist" calls this "extracted
 core"). The model rows come from the `model` bench of the same run, at tt only, where the
@@ -79,20 +79,20 @@ and 50 pF, and each startup figure is the worst of three starts counted from the
 
 | Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| Transient gain at 100 kHz, 50 mV offset | 19.6 dB to 20.4 dB | 19.997 dB | 19.996 dB | 19.996 dB | 19.997 dB | 19.997 dB | extracted core |
+| Transient gain at 100 kHz, 50 mV offset | 19.6 dB to 20.4 dB | 19.996 dB | 19.996 dB | 19.996 dB | 19.997 dB | 19.997 dB | extracted core |
 | Gain at 100 kHz (AC) | 19.6 dB to 20.4 dB | 19.997 dB | 19.996 dB | 19.996 dB | 19.997 dB | 19.997 dB | extracted core |
 | -3 dB bandwidth, 50 pF | at least 2 MHz | 7.28 MHz | 6.58 MHz | 5.63 MHz | 9.78 MHz | 8.38 MHz | extracted core |
-| HD3, 200 kHz, 2.05 Vpp, 50 mV offset, 50 pF | at most -66 dBc | -108.0 dBc | -105.1 dBc | -101.9 dBc | -110.8 dBc | -108.2 dBc | extracted core |
+| HD3, 200 kHz, 2.05 Vpp, 50 mV offset, 50 pF | at most -66 dBc | -107.9 dBc | -105.0 dBc | -101.8 dBc | -111.0 dBc | -108.9 dBc | extracted core |
 | Input noise, 10 kHz to 2 MHz, at 85 C | at most 35 uVrms | 20.5 uVrms | 21.3 uVrms | 21.3 uVrms | 19.7 uVrms | 19.7 uVrms | extracted core |
 | Phase margin, differential loop | at least 55 deg | 75.1 deg | 81.1 deg | 76.3 deg | 74.4 deg | 70.2 deg | extracted core |
-| Phase margin, common-mode loop | at least 50 deg | 76.8 deg | 81.3 deg | 78.5 deg | 73.3 deg | 68.9 deg | extracted core |
+| Phase margin, common-mode loop | at least 50 deg | 76.7 deg | 81.3 deg | 78.5 deg | 73.3 deg | 68.9 deg | extracted core |
 | Phase margin, buffer loop | at least 50 deg | 57.6 deg | 64.3 deg | 61.2 deg | 51.7 deg | 50.5 deg | extracted core |
 | Startup after the supply ramp | at most 50 us | 1.54 us | 1.59 us | 1.65 us | 1.42 us | 1.50 us | extracted core |
-| Input offset sigma, 30 samples, untrimmed | at most 2 mV | 0.42 mV | | | | | extracted core |
+| Input offset sigma, 30 samples, untrimmed | at most 2 mV | 0.53 mV | | | | | extracted core |
 | Power at 3.3 V, 27 C | at most 15 mW | 9.78 mW | | | | | extracted core |
-| HD3 at tt (stretch) | at most -72 dBc | -108.0 dBc | | | | | extracted core |
-| HD3 from the model's long record | at most -66 dBc | -109.0 dBc | | | | | model |
-| Model against transistors, HD3 | at most 2 dB | 0.99 dB | | | | | model |
+| HD3 at tt (stretch) | at most -72 dBc | -107.9 dBc | | | | | extracted core |
+| HD3 from the model's long record | at most -66 dBc | -109.1 dBc | | | | | model |
+| Model against transistors, HD3 | at most 2 dB | 1.20 dB | | | | | model |
 | Dynamic range over 2 MHz, 2 Vpp, the lower of 27 C and 85 C (stretch) | at least 70 dB | 72.3 dB | | | | | model |
 | Model input noise against .noise (project row) | at most 0.5 dB | 0.05 dB | | | | | model |
 
@@ -100,8 +100,9 @@ The specification gives the offset row on the schematic. The channel's configura
 every row with the drawn core, so the offset figure is that of the extracted core, with the
 mismatch of every device of the channel drawn from the kit's statistical models (seeds 1 to 30).
 The power is 0.19 mW below the 9.97 mW of the band-edge channel (section 4.3). The same run
-catches the compensation fault (a buffer Miller capacitor returned to vss) through pm_buffer, and
-`signoff/elbamp_core.toml` catches crossed drains in the core's layout through LVS. The two
+catches the compensation fault (a buffer Miller capacitor returned to vss) through pm_buffer and
+the power-down fault (the bias block's mirror-gate clamp returned to ibias, 33.4 uA with en low
+at fast_hot) through pd_current, and `signoff/elbamp_core.toml` catches crossed drains in the core's layout through LVS. The two
 distortion faults aimed at hd3_model, the bias block's mirror to the core entered at a tenth of its
 width and its reference diode entered at ten times its width, are not caught and are listed
 misses (section 6).
@@ -112,7 +113,8 @@ The rows below are the project's own, beyond the specification, from the same ru
 and 2 MHz is taken at 2.05 Vpp with the source scaled by a first run to make up for the
 closed-loop roll-off (`hd3_band`), and THD sums HD2 to HD5. Its record holds 10 us at 500
 samples a period of the tone. The former record of 20 us at 1 ns (commit 692076c) read within
-0.03 dB of it at every corner and both tones. The buffer error is that of the worse
+0.03 dB of it at every corner and both tones. The power-down switches moved these figures by up
+to 1.3 dB (HD3 at 1 MHz at tt, from -100.8 dBc) against the run of commit b5f9f49. The buffer error is that of the worse
 buffer at 2 MHz, its input minus its output, and its third harmonic is given against the same
 buffer's output. The buffer loop's gain margin is the least over every -180 deg crossing below
 unity, the three DC points, both sides and both loads. The slew rate is the least of eight edges,
@@ -122,15 +124,15 @@ minus vdd/2 with the 50 mV offset, at the end of a 20 us transient (`cm_error`).
 
 | Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| HD3, 1 MHz, 2.05 Vpp, 50 mV offset, 50 pF | at most -66 dBc | -100.8 dBc | -80.2 dBc | -81.8 dBc | -85.0 dBc | -85.1 dBc | extracted core |
-| HD3, 2 MHz, same condition | at most -66 dBc | -69.9 dBc | -73.6 dBc | -72.4 dBc | -74.3 dBc | -76.6 dBc | extracted core |
-| THD, 1 MHz, same condition | at most -60 dBc | -73.1 dBc | -70.5 dBc | -72.1 dBc | -79.7 dBc | -73.3 dBc | extracted core |
-| THD, 2 MHz, same condition | at most -60 dBc | -60.8 dBc | **-58.9 dBc** | -61.7 dBc | -68.0 dBc | -62.0 dBc | extracted core |
-| HD2, 2 MHz, same condition | no row | -64.0 dBc | -60.6 dBc | -67.1 dBc | -71.4 dBc | -65.7 dBc | extracted core |
-| Buffer error, 2 MHz | no row | 47.9 mV | 47.0 mV | 64.0 mV | 34.0 mV | 46.9 mV | extracted core |
-| Its third harmonic, 2 MHz | no row | -54.7 dBc | -50.8 dBc | -48.6 dBc | -57.9 dBc | -55.4 dBc | extracted core |
-| Output common-mode error, 50 mV offset | at most 20 mV | 0.3 mV | 4.3 mV | 6.6 mV | 7.0 mV | 2.5 mV | extracted core |
-| Buffer loop gain margin, 10 pF and 50 pF | at least 10 dB | 13.9 dB | 12.3 dB | 15.0 dB | 11.8 dB | 15.0 dB | extracted core |
+| HD3, 1 MHz, 2.05 Vpp, 50 mV offset, 50 pF | at most -66 dBc | -102.1 dBc | -80.3 dBc | -81.6 dBc | -84.9 dBc | -85.2 dBc | extracted core |
+| HD3, 2 MHz, same condition | at most -66 dBc | -70.2 dBc | -73.5 dBc | -72.5 dBc | -74.2 dBc | -76.4 dBc | extracted core |
+| THD, 1 MHz, same condition | at most -60 dBc | -73.2 dBc | -70.4 dBc | -72.3 dBc | -79.8 dBc | -73.4 dBc | extracted core |
+| THD, 2 MHz, same condition | at most -60 dBc | -60.9 dBc | **-58.8 dBc** | -61.9 dBc | -68.0 dBc | -62.0 dBc | extracted core |
+| HD2, 2 MHz, same condition | no row | -63.9 dBc | -60.5 dBc | -66.9 dBc | -71.5 dBc | -65.8 dBc | extracted core |
+| Buffer error, 2 MHz | no row | 47.9 mV | 47.0 mV | 64.0 mV | 34.0 mV | 46.8 mV | extracted core |
+| Its third harmonic, 2 MHz | no row | -54.7 dBc | -50.9 dBc | -48.6 dBc | -57.9 dBc | -55.3 dBc | extracted core |
+| Output common-mode error, 50 mV offset | at most 20 mV | 1.8 mV | 5.8 mV | 4.1 mV | 8.8 mV | 0.3 mV | extracted core |
+| Buffer loop gain margin, 10 pF and 50 pF | at least 10 dB | 13.9 dB | 12.3 dB | 15.0 dB | 11.9 dB | 15.0 dB | extracted core |
 | Slew rate, least of eight edges | at least 9.4 V/us | 17.5 V/us | 16.2 V/us | 15.0 V/us | 19.3 V/us | 17.9 V/us | extracted core |
 | Power at 3.3 V, 27 C (project budget) | at most 10 mW | 9.78 mW | | | | | extracted core |
 
@@ -199,7 +201,7 @@ the moment at which the differential output and the common mode stay within 5 mV
 after 10 us of sleep, from the operating point with en low (a sleep that has settled every node),
 and with en low through the 10 us supply ramp, raised 2 us after it. The table gives both at the
 five corners, from `signoff sim signoff/elbamp.toml power_down wake_up` on the extracted core
-(commits 24a8e70 and 824b63c).
+(commits 24a8e70 and 824b63c). The `.ci/run` of commit 8884980 reads the same figures.
 
 | Parameter | Limit | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -228,7 +230,7 @@ channels and of the bench's mixer resistors drawn from the kit's mismatch models
 ratio g and the phase difference phi of the two differential outputs,
 IRR = 10 log10((1 + 2 g cos(phi) + g^2) / (1 - 2 g cos(phi) + g^2)), taken at 100 kHz and
 1 MHz. The table gives the figures from `signoff sim signoff/elbamp.toml irr --samples 30` on the
-extracted core (commit 24a8e70).
+extracted core (commit 24a8e70), which the `.ci/run` of commit 8884980 repeats.
 
 | Parameter | Limit | Figure |
 |---|---|---|
@@ -309,9 +311,9 @@ each against the transistor run of the same netlists.
 
 | Figure | Model | Transistors | Difference |
 |---|---|---|---|
-| HD3 at the hd3 row's condition (2.05 Vpp, 200 kHz) | -109.03 dBc | -108.04 dBc | 0.99 dB |
-| HD3 at 1.30 Vpp, 200 kHz | -112.18 dBc | -111.36 dBc | 0.82 dB |
-| One buffer alone on 50 pF at 200 kHz, HD3 | -80.37 dBc | -79.93 dBc | 0.44 dB |
+| HD3 at the hd3 row's condition (2.05 Vpp, 200 kHz) | -109.06 dBc | -107.86 dBc | 1.20 dB |
+| HD3 at 1.30 Vpp, 200 kHz | -112.56 dBc | -111.49 dBc | 1.07 dB |
+| One buffer alone on 50 pF at 200 kHz, HD3 | -80.39 dBc | -79.96 dBc | 0.43 dB |
 | Input noise, 10 kHz to 2 MHz, mixer source in place, 27 C | 15.22 uVrms | 15.30 uVrms | 0.05 dB |
 
 The dynamic range over 2 MHz referred to 2 Vpp is 73.2 dB at 27 C and 72.3 dB at 85 C, the
@@ -330,7 +332,7 @@ the transistors read -59.8 dBc at tt and the model -69.8 dBc.
 
 There is no offset calibration, and every offset figure is untrimmed. The 50 mV of input offset
 that the mixer leaves is amplified with the signal to 0.5 V at the output, and the channel keeps
-its swing and its HD3 with it. The channel's own input offset has a sigma of 0.42 mV over 30
+its swing and its HD3 with it. The channel's own input offset has a sigma of 0.53 mV over 30
 fixed-seed mismatch samples at tt (`offset`), against the limit of 2 mV. The input pair is drawn
 as a common-centroid array with dummies, and the first-stage loads are interdigitated.
 
@@ -352,7 +354,7 @@ The core is drawn in Magic from the kit's generators by `layout/elbamp_core.tcl`
 216 um by 168.97 um (36498 um2), with its power-down switches placed beside the nets that they
 clamp (the two on drvp and drvn mirrored about the axis) and MNdiv under the resistor bank. It has
 zero DRC errors and matches its schematic in LVS, with 2103 fF of extracted wiring capacitance
-(`signoff run signoff/elbamp_core.toml` on the tree of commit f532b8a). The floorplan is symmetric about the input pair, which is a common-centroid array with
+(`signoff run signoff/elbamp_core.toml` in the `.ci/run` of commit 8884980). The floorplan is symmetric about the input pair, which is a common-centroid array with
 dummies in its own well. The well of the pair is not in the capacitance-only extraction. A hand
 estimate from its drawn area and perimeter (1974 um2 and 196 um) and the kit's n-well junction
 figures gives 0.24 pF at 0 V, and that capacitor from the tail to vss moves HD3 at 1 MHz at tt

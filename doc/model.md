@@ -91,13 +91,15 @@ divided by the nominal gain of 10.
 
 Every check is a transistor run at tt with the drawn core extracted and the other blocks as
 schematics. The table gives the figures of the `model` bench in the `.ci/run` of a fresh clone of
-commit b5f9f49, on the present circuits (buffer tails of 37.5 uA).
+commit 8884980, on the present circuits (buffer tails of 37.5 uA, power-down switches). The
+transistor runs take the hd3 bench's step of 10 ns, at which HD3 reads 0.16 dB above its figure
+at 5 ns.
 
 | Check | Transistors | Model | Difference | Figure |
 |---|---|---|---|---|
-| One buffer at 200 kHz on 50 pF | -79.93 dBc | -80.37 dBc | 0.44 dB | `buffer_error_db` |
-| Channel at 1.30 Vpp | -111.36 dBc | -112.18 dBc | 0.82 dB | `hd3_error_1v3_db` |
-| Channel at 2.05 Vpp, the hd3 row's condition | -108.04 dBc | -109.03 dBc | 0.99 dB | `hd3_error_db` |
+| One buffer at 200 kHz on 50 pF | -79.96 dBc | -80.39 dBc | 0.43 dB | `buffer_error_db` |
+| Channel at 1.30 Vpp | -111.49 dBc | -112.56 dBc | 1.07 dB | `hd3_error_1v3_db` |
+| Channel at 2.05 Vpp, the hd3 row's condition | -107.86 dBc | -109.06 dBc | 1.20 dB | `hd3_error_db` |
 
 The 1.30 Vpp row is `benches/hd3.sp` with its source peak scaled by 1.3/2.05 from the bench's own,
 and the model runs the same peak. They read 1.302 Vpp and 1.303 Vpp at tt. The scale is fixed, so the
