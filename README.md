@@ -171,6 +171,7 @@ The runs below are kept outside CI, and their results are recorded in `doc/desig
 | `make crossings-band` | the three loop benches and HD3 at 1 MHz at every crossing |
 | `make crossings` | the shortest bench of each block at the crossings of supply, temperature, process, passives, mixer common mode and ibias |
 | `make layout-png` | the picture of the core layout in `doc/` |
+| `make plot-wake` | the wake picture of the datasheet, from a `wake_up` run at tt |
 | `make plots` | the datasheet curves in `doc/plots/`, from the ac, noise, stb, step and hd3 benches and the model's sweeps |
 
 ## 6 Files
