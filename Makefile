@@ -194,15 +194,15 @@ datasheet-tt: netlists venv layout
 	$(DATASHEET) imd --corner tt --out build/imd
 	$(DATASHEET) power_blocks --corner tt --out build/power_blocks
 
-# HD3 against amplitude and against frequency is read from the runs of make
-# hd3-sweep and make hd3-frequency, which this target does not repeat. The
-# model's sweep bench writes its two CSV files into its own run folder at
-# each corner of the HD3 curves.
 # wake picture of the power-down section
 plot-wake: netlists venv layout
 	$(DATASHEET) wake_up --corner tt --out $(PLOTS)/wake
 	$(RUN) PYTHONPATH=. python3 doc/plot_wake.py $(PLOTS)/wake/spec/wake_up/tt doc/plots/wake.png
 
+# HD3 against amplitude and against frequency is read from the runs of make
+# hd3-sweep and make hd3-frequency, which this target does not repeat. The
+# model's sweep bench writes its two CSV files into its own run folder at
+# each corner of the HD3 curves.
 plots: netlists venv layout
 	$(DATASHEET) ac --corner $(CORNERS) --out $(PLOTS)/ac
 	$(DATASHEET) noise --corner tt --at temp=27,85 --out $(PLOTS)/noise
