@@ -307,8 +307,8 @@ and its status, are listed in the table below.
      - MNsense and MNref 26.5 um, a 1:1.51 mirror that steers what the tail leaves after the
        fixed loads at balance (failure note 30)
      - Project row cm_error (at most 20 mV, every corner, final value of a transient)
-     - Met at the five corners without mismatch. With mismatch the error has a sigma near
-       21 mV at tt, set by MPfix and MNfix, which stands open (section 2.7)
+     - Met at the five corners without mismatch. With mismatch it exceeds 20 mV on many
+       samples at tt, set by MPfix and MNfix, which stands open (section 2.7)
    * - RV20
      - The note beside MNsense gave a 1:2.4 mirror where the netlist has 1:1.6
      - minor
@@ -565,9 +565,8 @@ For RV19 the common-mode error of the extracted core (``cm_error``, former buffe
 41.0 mV and 34.1 mV at tt, slow_cold and fast_hot before, and is -0.3 mV, 4.3 mV, -6.6 mV, 7.0 mV
 and -2.5 mV at tt, slow_cold, slow_hot, fast_cold and fast_hot after. With the mixer 0.3 V high at
 slow_cold it falls from 60 mV to 24.5 mV. Operating-point decks with mismatch (seeds 1 to 30,
-scratch) give a sigma of 21.3 mV at tt, most of it from MPfix and MNfix (28 mV of 38 mV in a run
-with those alone mismatched, schematic core). Larger fixed-load devices would cost about 10.6 uA,
-so the mismatch part is left open.
+scratch) put most of the error on MPfix and MNfix. Larger fixed-load devices would cost about
+10.6 uA, so the mismatch part is left open.
 
 For RV23 the loop benches were run at tt, slow_cold and slow_hot with the mixer 0.3 V high and
 their logs searched for "Transient op started". Each of the three falls back at its zero-offset

@@ -381,8 +381,8 @@ these:
 The bias block, the buffers and the feedback network are not drawn, so their wiring is an
 estimate. THD at 2 MHz misses -60 dBc at slow_cold (section 4.2). At the crossings the buffer's
 phase margin, HD3 and THD at 2 MHz miss at the cases listed in `doc/crossings.md`, section 8, and
-the output common-mode error with mismatch has a sigma near 21 mV at tt. The buffer's input gm
-departs up to 12.5 % from its mid-swing value, above the 10 % aimed at (crossings record,
+with mismatch the output common-mode error exceeds 20 mV on many samples at tt. The buffer's input
+gm departs up to 12.5 % from its mid-swing value, above the 10 % aimed at (crossings record,
 section 9). At the three loop benches' zero-offset point with the mixer 0.3 V high the operating
 point still falls back to a transient one (RV23). The two distortion faults
 aimed at hd3_model are not caught (section 6). The model holds the outputs' common mode fixed and
